@@ -1,0 +1,64 @@
+# KAYCOL build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := kaycol_pixel kaycol_colload kaycol_sampler kaycol_ota kaycol_bias kaycol_trimdac kaycol_latch
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all xschem
+all: xschem
+
+xschem: $(NETLISTS)
+
+# Netlist one leaf cell
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# Compile the trim logic for co-simulation
+RTL := rtl/kaycol_sar.sv rtl/kaycol_trimdec.sv rtl/kaycol_trimlogic.sv rtl/kaycol_trimlogic_cosim.sv
+
+.PHONY: rtl
+rtl: build/rtl/kaycol_trimlogic_cosim.vvp
+
+build/rtl/kaycol_trimlogic_cosim.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+# Main job and checks
+CONFIGS := $(wildcard signoff/kaycol*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTEST ?= python3 -m pytest
+
+.PHONY: build channel test signoff unit clean
+build: xschem rtl
+
+# Read out one row with calibration at the typical corner
+channel: build
+	signoff sim signoff/kaycol.toml channel --corner tt
+
+signoff: build
+	@for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+unit:
+	$(PYTEST) -q tests
+
+test: signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	$(PYTEST) -q tests
+
+clean:
+	rm -rf build
+
+# Datasheet and its curves from the last sign-off run
+VENV := build/venv
+$(VENV)/bin/python:
+	python3 -m venv --system-site-packages $(VENV)
+
+.PHONY: datasheet
+datasheet: $(VENV)/bin/python
+	$(VENV)/bin/pip install -q matplotlib
+	$(VENV)/bin/python scripts/datasheet.py

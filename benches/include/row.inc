@@ -1,0 +1,14 @@
+* Row timing of the pixel and the column switch
+* TX pulses once in reset to empty the photodiode, then transfers at 1.6 us
+vsel sel_src 0 {vddpix}
+rsel sel_src sel 200
+vrstb rstb_src 0 pwl(0 0 {trow + 1u} 0 {trow + 1u + 2n} {vddpix})
+rrstb rstb_src rstb 200
+vtx tx_src 0 pwl(0 0 {trow + 0.2u} 0 {trow + 0.2u + 2n} {vddpix} {trow + 0.4u} {vddpix} {trow + 0.4u + 2n} 0
++ {trow + 1.6u} 0 {trow + 1.6u + 2n} {vddpix} {trow + 1.8u} {vddpix} {trow + 1.8u + 2n} 0)
+rtx tx_src tx 200
+vscol scol_src 0 pwl(0 0 {trow} 0 {trow + 2n} {vddpix})
+rscol scol_src scol 200
+vscolb scolb_src 0 pwl(0 {vddpix} {trow} {vddpix} {trow + 2n} 0)
+rscolb scolb_src scolb 200
+xpd pd 0 kaycol_photodiode tstart = {trow + 0.45u} tstop = {trow + 1.45u}

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The channel plan was reviewed before design work by working concrete cases through it by hand:
+headroom, range, stability and start-up at the worst corner, the trim search's sequence, and the
+CPU time of the longest run. No simulation was run for the review. A second review of the plan and
+the specification added cases S1 to S3. Each case below is kept with the test or run that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A calibration trial of a few 10 MHz strobes is far shorter than the open-loop time
+       constant A0/wu (tens of us). OUT cannot reach VREF for small offsets, Q stays 0 and the
+       search drifts to about k = +16.
+     - serious
+     - CLK runs at 2 kHz in calibration with one decision a clock, so a trial lasts 250 us.
+     - loop bench prints A0, wu and the ratio of the trial to A0/wu at every corner, with a
+       goal of at least 3; trim bench at ss and ff over 20 samples; channel bench at every corner.
+       The logic bench's check of one decision a clock is pending with that bench.
+   * - R2
+     - A body-affected nfet_01v8 replica stacked on Vgs7 needs about 1.67 V at ss, 1.62 V and
+       -40 C, so the PMOS that feeds it leaves saturation and the nulling resistance stops
+       tracking 1/gm7.
+     - serious
+     - Nulling transistor and its replica are nfet_01v8_lvt. VBC stays at or below 1.40 V with at
+       least 0.15 V across the feeding PMOS.
+     - loop bench prints VBC and the feeding PMOS's Vsd at every corner, with goals on both;
+       phase_margin and reset_phase_margin at every corner.
+   * - R3
+     - Moving one unit from TRB to TRA changes the imbalance by 2Iu, so a step sized as Iu/gm1
+       doubles, and the end codes would carry more than the branch current.
+     - serious
+     - Step = 2Iu/gm1 with Iu a fixed fraction of I1, total DAC current under 60% of I1.
+     - dac bench, trim_step and trim_range at every corner.
+   * - R4
+     - The trimmed-offset budget had no DNL term, and a one-sided residual of a whole step
+       plus the mid-code carry of a binary DAC exceeds 1 mV at ff.
+     - serious
+     - Calibration unit switched in by CAL centres the residual within half a step. The upper
+       three bits are thermometer segments.
+     - trim bench at ss and ff, 20 samples; dac bench step_mv at every corner. The logic
+       bench's decoder check is pending with that bench.
+   * - R5
+     - SEL and the nfet of Scol are fully-on nfet_g5v0d10v5 in the amplify phase, and the
+       kit gives such a device negative or nan thermal noise, so .noise reads low.
+     - serious
+     - The noise post script replaces those two shares with 4kT gds from the operating point
+       and fails on any other negative or missing share.
+     - noise bench; unit test of a lone switch into 1 pF at -40 C and 85 C, which must give
+       kT/C within 3%.
+   * - R6
+     - In the amplify phase INN has no DC path, so .op rails OUT and the AC decks measure a
+       saturated amplifier.
+     - serious
+     - OUT is closed to INN through a 1 GH inductor, DC only. The decks print OUT at the
+       operating point and stop unless it is within 10 mV of the reset-phase OUT (VCM + Vos).
+     - loop and noise benches at every corner.
+   * - R7
+     - With the latch at 10 MHz through calibration, each trim run needs thousands of latch
+       cycles, and 40 trim runs plus 40 gain runs overrun the CI time.
+     - serious (CI time)
+     - The latch is strobed once a trial in calibration, so ngspice takes long steps.
+     - One trim run at ss is timed, and the CI run time is reported with each landing.
+   * - R8
+     - With the input pair in weak inversion SR/wu = 2nkT/q, so a 15 MHz unity-gain frequency
+       gives only 4.9 V/us at -40 C and the settling share grows.
+     - minor
+     - Unity-gain frequency of at least 25 MHz and slew rate of at least 7 V/us at every corner.
+     - settle bench at every corner.
+   * - R9
+     - Srst opening and the settle point fell on multiples of the 100 ns strobe period, so up
+       to 0.3 mV of kickback lands in 1 mV figures.
+     - minor
+     - Srst opens midway between strobes, and OUT is averaged over one strobe period where a
+       level is taken.
+     - settle, gain, channel and trim benches.
+   * - R10
+     - The co-simulated logic draws no supply current, so power_uw leaves it out.
+     - minor
+     - Listed as open until the channel bench runs the synthesised netlist on the kit's
+       standard-cell models.
+     - channel bench power_uw, with the open item power_logic.
+   * - S1
+     - One power-up trim does not hold 1 mV over temperature. The step follows nkT/q while the
+       pair's offset does not, so a 6 mV offset trimmed at -40 C is left 3.2 mV off at 85 C.
+       Every trim run calibrates and measures at one temperature, so no offset row sees it.
+     - serious
+     - A START after DONE runs a fresh search, and the datasheet requires a new calibration
+       after a 4 C change in die temperature. That bound is the 0.2 mV left in the offset
+       budget, divided by the largest correction (12 mV) and scaled by the coldest absolute
+       temperature (233 K).
+     - The fresh search is in the logic now. The logic bench's second-START test is pending
+       with that bench (sar_tb).
+   * - S2
+     - The noise estimate covered only the amplify phase. The op-amp and column noise sampled
+       on Cs when Srst opens stay in the output, about 3.2 times the op-amp's amplify-phase
+       power, so a design at the budget can print 300 uV and really read about 510 uV.
+     - serious
+     - The noise bench runs .noise in the reset phase too, on INN against the column, which is
+       the charge that Srst traps referred to the column, and adds its power to the amplify
+       phase and to kT/C.
+     - noise bench at every corner.
+   * - S3
+     - A half-size calibration unit moves the search by a quarter step, not half, so the
+       residual spans -3/4 to +1/4 step and reaches 1.14 mV with DNL, systematic offset and
+       decision error.
+     - serious
+     - The calibration unit is one full Iu sink that CAL switches onto TRB, 64 units in all,
+       and Iu/I1 is set so that the step stays within 0.75 mV at the lowest gm1/I1.
+     - trim bench at ss and ff over 20 samples, dac bench at every corner.

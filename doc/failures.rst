@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each failure met while designing and verifying the channel is kept here with its cause and fix.
+
+Core
+----
+
+- A pfet_01v8 of W = 5 um in five 1 um fingers at L = 1 fell in a kit bin whose mobility goes
+  negative at -40 C, a fatal ngspice error. The bias PMOS devices now use 2 um fingers.
+- The start-up pull-up, one pfet_01v8 of W = 0.42 L = 20, fell in a bin with a negative Pclm at
+  ss. It is now three L = 8 devices in series.
+- A start-up injector from VBP to VBN shorted the two nodes at ss and -40 C, and the bias locked
+  at 0.26 uA because the pull-down gated by VBN never released it. The injector now pulls VBP to
+  VSS.
+- The first replica of the nulling device (LVT, W = 1) put VBC at 1.49 V at ss with only 0.13 V
+  across the feeding PMOS. A wider replica (W = 8) and the M7 replica at L = 0.75 give 1.35 V.
+- A single W = 1 PMOS as the DAC reference carried 1.85 times the current per width of the
+  tail's 2 um fingers (narrow-width effect), and the step came out at 1.2 mV. The reference is
+  now two series fingers of the tail's geometry into a 19-unit diode.
+- With M7 at L = 0.5 the DC gain at OUT = 0.35 V was 70.8 dB at ff. M7, M3, M4 and the M7
+  replica moved to L = 0.75, which gives 74.8 dB. The nulling device was narrowed from W = 20 to
+  14 to restore the phase margin.
+- The pfet_01v8 pair reaches only about 17 per volt of gm1/I1 at 27 C and 15.4 at ff and 85 C
+  (its subthreshold slope factor is near 2), short of the plan's 20. The unit current was set to
+  about I1/200 instead of I1/120, so the step stays at or below 0.75 mV at ff and the range at or
+  above 12.5 mV at ss.
+
+Front end
+---------
+
+- SEL set the column level at first, since a 1/0.5 SEL saturated at the reset level and the
+  follower-to-column gain was 0.62. SEL is now 8/0.5 and the follower keeps W/L = 2.
+- The column drifted 0.7 mV/us at tt, and the settling bench read 4.3 us. ngspice's default gmin
+  of 1e-12 S puts 3 pA on the 4 fF floating diffusion, which is not the kit's leakage. All
+  benches now run with gmin = 1e-15.
+- With 4 um2 of junction diode as the bench photodiode, 12% of the signal stayed behind after a
+  200 ns transfer. The diode is now 1 um2, which leaves 2.3% at tt.
+- Srst alone injected -0.68 mV at OUT, and with a full-size dummy +0.71 mV. A 0.84 um switch
+  with a 0.42 um dummy gives 0.05 mV at tt.
+
+Latch and logic
+---------------
+
+- The latch repeated its previous decision at 10 MHz, because the set-reset latch sat directly on
+  the regeneration nodes with a state-dependent load. Two minimum inverters now buffer each side.
+- An offset of -0.3 to -0.5 mV favoured INP, because the 2 pF on INP held still while the
+  kickback moved INN through 1 kOhm. A 10 kOhm and 100 fF filter on each gate makes the kickback
+  alike on both sides, and the offset falls below 0.03 mV.
+- The d_cosim vectors were first listed least significant bit first, which put the clock on cmp.
+  The first node of a d_cosim list is the most significant bit.
+
+Benches
+-------
+
+- The forced codes of the trim bench first ran after alterparam and reset, but the Icarus
+  co-simulation cannot start again ("This VVP simulation has already run"). The forced codes now
+  follow the search in the same transient, with stop, alter and resume.
+- The row first left the photodiode at its power-up level, and the transient stopped on a
+  time step too small at TX. TX now pulses once while RSTB is low to empty the photodiode.
+- The read-noise estimate first integrated each phase's noise from 1 kHz as if the two CDS
+  samples were unrelated, and read 506 uV at tt, most of it 1/f noise of the source follower that
+  CDS cancels. Each phase is now run in quarter-decade bands weighted by 2 sin^2(pi f dt), with
+  dt = 1.55 us between the samples.
+- The loop bench first took the voltage-injection ratio the wrong way round, and gave a 32 MHz
+  crossover and 31 degrees in the reset phase. With Tv = -V(amplifier side)/V(return side) the
+  method matches an exact loop on a hand-solved test circuit.

@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+# KAYCOL datasheet from a sign-off run
+import argparse
+import csv
+import math
+import datetime
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt", "ss", "ff"]
+CONDITIONS = {"tt": "tt, 1.8 V, 3.3 V, 27 C", "ss": "ss, 1.62 V, 3.0 V, -40 C", "ff": "ff, 1.98 V, 3.6 V, 85 C"}
+
+
+class Bad(Exception):
+    pass
+
+
+def read_table(path):
+    """Rows of signoff's values.csv: row, where, value, unit, netlist."""
+    if not path.is_file():
+        raise Bad(f"{path} is missing: run 'signoff run signoff/kaycol.toml' first")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows or not {"row", "where", "value", "unit", "netlist"} <= set(rows[0]):
+        raise Bad(f"{path} has no rows of row, where, value, unit, netlist")
+    return rows
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file, which repeats the scale before each vector."""
+    if not path.is_file():
+        raise Bad(f"{path} is missing")
+    columns = [[] for _ in range(count + 1)]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise Bad(f"{path}:{number}: cannot read '{line.strip()}'") from None
+        if len(values) != 2 * count:
+            raise Bad(f"{path}:{number}: {len(values)} columns, not {2 * count}")
+        columns[0].append(values[0])
+        for index in range(count):
+            columns[index + 1].append(values[2 * index + 1])
+    if len(columns[0]) < 2:
+        raise Bad(f"{path} has fewer than two points")
+    return columns
+
+
+def limits():
+    """Each row's limit and description, from the locked rows."""
+    import tomllib
+
+    text = (ROOT / "signoff/kaycol.limits.toml").read_text()
+    found = {}
+    for row in tomllib.loads(text).get("spec", []):
+        bound = []
+        if "min" in row:
+            bound.append(f"at least {row['min']:g}")
+        if "max" in row:
+            bound.append(f"at most {row['max']:g}")
+        found[row["name"]] = (row.get("about", row["name"]), ", ".join(bound) or "printed", row.get("unit", ""),
+                              row.get("stretch", False))
+    return found
+
+
+def summary(rows):
+    """The worst value of each row at each corner, with the netlist it came from."""
+    values = {}
+    for row in rows:
+        corner = row["where"].split()[0].split("_")[0]
+        key = (row["row"], corner)
+        values.setdefault(key, []).append(float(row["value"]))
+        values[(row["row"], "netlist")] = [row["netlist"]]
+    return values
+
+
+def corner_cell(values, name, corner):
+    found = values.get((name, corner))
+    if not found:
+        return ""
+    if len(found) == 1:
+        return f"{found[0]:.4g}"
+    return f"{min(found):.4g} to {max(found):.4g}"
+
+
+def finish(figure, axis, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+
+
+def plots(spec, folder):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder.mkdir(parents=True, exist_ok=True)
+    made = []
+
+    # Draw the row readout at tt
+    time, out, col = read_columns(spec / "channel/tt/channel_row.txt", 2)
+    start = max(time) - 5e-6
+    keep = [i for i, t in enumerate(time) if t >= start]
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot([(time[i] - start) * 1e6 for i in keep], [out[i] for i in keep], label="OUT")
+    axis.plot([(time[i] - start) * 1e6 for i in keep], [col[i] for i in keep], label="COL")
+    finish(figure, axis, "time in the row (us)", "V", "One row after calibration, tt")
+    figure.savefig(folder / "channel_row.png")
+    made.append("channel_row.png")
+    plt.close(figure)
+
+    # Draw the DAC transfer at each corner
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in CORNERS:
+        _, codes, vos = read_columns(spec / f"dac/{corner}/dac_transfer.txt", 2)
+        axis.plot(codes, [v * 1e3 for v in vos], marker=".", label=corner)
+    finish(figure, axis, "trim code k", "offset in the loop (mV)", "Trim DAC transfer")
+    figure.savefig(folder / "dac_transfer.png")
+    made.append("dac_transfer.png")
+    plt.close(figure)
+
+    # Draw the loop gain at tt
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    for name, label in (("loop_amplify", "amplify, gain 4"), ("loop_reset", "reset, unity feedback")):
+        frequency, gain, angle = read_columns(spec / f"loop/tt/{name}.txt", 2)
+        magnitude.semilogx(frequency, [20 * math.log10(max(g, 1e-12)) for g in gain], label=label)
+        phase.semilogx(frequency, angle, label=label)
+    magnitude.set_ylabel("|T| (dB)")
+    magnitude.axhline(0, color="grey", linewidth=0.5)
+    magnitude.grid(True, alpha=0.3)
+    magnitude.legend()
+    phase.set_ylabel("phase of T (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    phase.grid(True, alpha=0.3)
+    magnitude.set_title("Loop gain at the core output, tt")
+    figure.tight_layout()
+    figure.savefig(folder / "loop_gain.png")
+    made.append("loop_gain.png")
+    plt.close(figure)
+    return made
+
+
+def revision():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown revision"
+    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+
+
+def write(rows, output, images):
+    values = summary(rows)
+    about = limits()
+    stamp = datetime.date.today().isoformat()
+    run = f"signoff run signoff/kaycol.toml on {revision()}, {stamp}"
+    lines = [
+        "KAYCOL datasheet",
+        "================",
+        "",
+        f"This page is generated by scripts/datasheet.py from the run `{run}`.",
+        "Every figure below comes from that run, on the schematic with estimated wire loads, unless its",
+        "row says otherwise. Rows with a range give the least and greatest of the mismatch samples.",
+        "",
+        "Corners: " + "; ".join(CONDITIONS[c] for c in CORNERS) + ".",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Row",
+        "     - Limit",
+        "     - Unit",
+        "     - tt",
+        "     - ss",
+        "     - ff",
+        "     - From",
+    ]
+    for name, (text, bound, unit, stretch) in about.items():
+        netlist = values.get((name, "netlist"), ["not measured"])[0]
+        lines += [f"   * - {text}" + (" (stretch)" if stretch else ""), f"     - {bound}", f"     - {unit}"]
+        lines += [f"     - {corner_cell(values, name, corner)}" for corner in CORNERS]
+        lines.append(f"     - {netlist}")
+    lines += ["", "Curves", "------", ""]
+    for image in images:
+        lines += [f".. image:: img/{image}", ""]
+    output.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.rst and its plots from a sign-off run")
+    parser.add_argument("--spec", default=str(ROOT / "build/signoff/kaycol/spec"))
+    parser.add_argument("--out", default=str(ROOT / "doc/datasheet.rst"))
+    args = parser.parse_args(argv)
+    spec, output = Path(args.spec), Path(args.out)
+    try:
+        rows = read_table(spec / "values.csv")
+        print("datasheet: drawing curves")
+        images = plots(spec, output.parent / "img")
+        print("datasheet: writing the table")
+        write(rows, output, images)
+    except Bad as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

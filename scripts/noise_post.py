@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+# Read-noise estimate for the noise bench
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+class Bad(Exception):
+    pass
+
+
+def read_values(path):
+    """Name = value lines as ngspice's print writes them; anything else is an error."""
+    if not path.is_file():
+        raise Bad(f"{path.name} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise Bad(f"{path.name}:{number}: cannot read '{line.strip()}'")
+        try:
+            values[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise Bad(f"{path.name}:{number}: '{match[2]}' is not a number") from None
+    if not values:
+        raise Bad(f"{path.name} is empty")
+    return values
+
+
+def read_columns(path):
+    """Frequency and magnitude pairs as ngspice's wrdata writes them."""
+    if not path.is_file():
+        raise Bad(f"{path.name} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            frequency, magnitude = float(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise Bad(f"{path.name}:{number}: cannot read '{line.strip()}'") from None
+        rows.append((frequency, magnitude))
+    if len(rows) < 2:
+        raise Bad(f"{path.name} has fewer than two points")
+    if any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
+        raise Bad(f"{path.name}: frequencies do not rise")
+    return rows
+
+
+def device_shares(values, replaced=()):
+    """Each device's integrated output noise in V rms, from the totals of one noise run.
+
+    A replaced device may read negative or nan, which is why it is replaced; any other may not.
+    """
+    names = [name[len("onoise_total"):].lstrip("._") for name in values if name.startswith("onoise_total") and name != "onoise_total"]
+    # Drop components (id, 1overf, thermal) of a device named too
+    devices = [name for name in names if not any(name != other and name.startswith((other + ".", other + "_")) for other in names)]
+    shares = {}
+    for device in devices:
+        value = values.get(f"onoise_total.{device}", values.get(f"onoise_total_{device}"))
+        if device not in replaced and (value is None or math.isnan(value) or value < 0):
+            raise Bad(f"the share of {device} is {value}")
+        shares[device] = value
+    if not shares:
+        raise Bad("no device shares in the noise run")
+    total = values.get("onoise_total")
+    if all(value >= 0 for value in shares.values()):
+        if total is None or abs(math.sqrt(sum(v * v for v in shares.values())) - total) > 0.02 * total:
+            raise Bad(f"the device shares do not add up to onoise_total ({total})")
+    return shares
+
+
+def cds_weight(frequency, interval):
+    """Power weight of correlated double sampling, 2 sin^2(pi f dt), one for each of the two samples."""
+    if interval is None:
+        return 1.0
+    return 2 * math.sin(math.pi * frequency * interval) ** 2
+
+
+def band_weight(low, high, interval):
+    """The CDS weight averaged over a band in log frequency, as for 1/f noise."""
+    if interval is None:
+        return 1.0
+    steps = 200
+    return sum(cds_weight(low * (high / low) ** ((i + 0.5) / steps), interval) for i in range(steps)) / steps
+
+
+def replaced_share(folder, phase, tag, kelvin, interval):
+    """4kT gds integrated over the transimpedance from the device's drain-source to the output."""
+    gds = read_values(folder / f"{phase}.{tag}.gds.txt").get("gds")
+    if gds is None or math.isnan(gds) or gds <= 0:
+        raise Bad(f"{phase}.{tag}: gds is {gds}")
+    rows = read_columns(folder / f"{phase}.{tag}.z.txt")
+    power = 0.0
+    # Integrate over log frequency, since the sweep is logarithmic
+    for (f1, z1), (f2, z2) in zip(rows, rows[1:]):
+        g1, g2 = cds_weight(f1, interval), cds_weight(f2, interval)
+        power += math.log(f2 / f1) * (f1 * g1 * z1 * z1 + f2 * g2 * z2 * z2) / 2
+    return math.sqrt(4 * BOLTZMANN * kelvin * gds * power)
+
+
+def band_runs(folder, phase, bands, interval):
+    """The noise runs of one phase, each with the CDS weight of its band."""
+    if bands is None:
+        return [(folder / f"{phase}.noise.txt", 1.0)]
+    low, high, per_decade = bands
+    count = round(math.log10(high / low) * per_decade)
+    if count < 1 or abs(low * 10 ** (count / per_decade) - high) > 1e-6 * high:
+        raise Bad(f"bands {low:g} to {high:g} Hz do not split into {per_decade:g} a decade")
+    edges = [low * 10 ** (i / per_decade) for i in range(count + 1)]
+    return [(folder / f"{phase}.noise.{i}", band_weight(edges[i], edges[i + 1], interval)) for i in range(count)]
+
+
+def estimate(folder, phases, replace, drop, sampled, kelvin, bands=None, interval=None):
+    """Column-referred read noise in V rms, and every share in V rms at the column."""
+    shares, total = [], 0.0
+    replaced = [device for _, device in replace]
+    for phase, divisor in phases:
+        power = {}
+        for path, weight in band_runs(folder, phase, bands, interval):
+            found = device_shares(read_values(path), replaced)
+            for device in replaced + drop:
+                if device not in found:
+                    raise Bad(f"{path.name}: no share of {device} to {'replace' if device in replaced else 'drop'}")
+            for device, volts in found.items():
+                if device not in replaced and device not in drop:
+                    power[device] = power.get(device, 0.0) + weight * volts * volts
+        for tag, device in replace:
+            power[f"{device} (4kT.gds)"] = replaced_share(folder, phase, tag, kelvin, interval) ** 2
+        for device, watts in power.items():
+            shares.append((phase, device, math.sqrt(watts) / divisor))
+            total += watts / divisor ** 2
+    for cs, cf in sampled:
+        volts = math.sqrt(BOLTZMANN * kelvin * (cs + cf)) / cs
+        shares.append(("sampled", f"kT/C of Cs {cs:g} F with Cf {cf:g} F", volts))
+        total += volts ** 2
+    return math.sqrt(total), shares
+
+
+def pair(text, kinds):
+    words = text.split(":")
+    if len(words) != len(kinds):
+        raise argparse.ArgumentTypeError(f"'{text}' needs {len(kinds)} parts separated by ':'")
+    try:
+        return tuple(kind(word) for kind, word in zip(kinds, words))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"cannot read '{text}'") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Column-referred read-noise estimate from ngspice .noise runs")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="folder the deck wrote into")
+    parser.add_argument("--temp", type=float, default=None, help="temperature in C (default: SIGNOFF_TEMP)")
+    parser.add_argument("--phase", action="append", required=True, type=lambda t: pair(t, (str, float)),
+                        help="NAME:DIVISOR, a noise run and its gain from the column to its output")
+    parser.add_argument("--replace", action="append", default=[], type=lambda t: pair(t, (str, str)),
+                        help="TAG:DEVICE, a device whose share is replaced by 4kT.gds")
+    parser.add_argument("--drop", action="append", default=[], help="a device whose share the sampled kT/C term stands for")
+    parser.add_argument("--sampled", action="append", default=[], type=lambda t: pair(t, (float, float)),
+                        help="CS:CF in farads, the charge that the reset switch traps")
+    parser.add_argument("--bands", type=lambda t: pair(t, (float, float, float)),
+                        help="LOW:HIGH:PER_DECADE, noise runs in bands, files PHASE.noise.N")
+    parser.add_argument("--cds", type=float, help="seconds between the two samples, to weight the bands")
+    parser.add_argument("--figure", default="read_noise_uv")
+    args = parser.parse_args(argv)
+    temp = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
+    try:
+        if temp is None:
+            raise Bad("no temperature: give --temp or SIGNOFF_TEMP")
+        kelvin = float(temp) + KELVIN
+        if any(divisor <= 0 for _, divisor in args.phase) or any(cs <= 0 or cf < 0 for cs, cf in args.sampled):
+            raise Bad("a divisor or capacitance is not positive")
+        if args.cds is not None and (args.bands is None or args.cds <= 0):
+            raise Bad("--cds needs --bands and a positive interval")
+        volts, shares = estimate(Path(args.dir), args.phase, args.replace, [d.lower() for d in args.drop],
+                                 args.sampled, kelvin, args.bands, args.cds)
+    except Bad as error:
+        print(f"noise_post: {error}", file=sys.stderr)
+        return 1
+
+    # Report the largest shares, then the figure
+    print("noise shares at the column (uV rms):")
+    for phase, device, share in sorted(shares, key=lambda s: -s[2])[:12]:
+        print(f"  {phase:8s} {share * 1e6:9.2f}  {device}")
+    print(f"{args.figure} is an estimate from .noise plus kT/C")
+    print(f"{args.figure} = {volts * 1e6:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
