@@ -62,3 +62,10 @@ $(VENV)/bin/python:
 datasheet: $(VENV)/bin/python
 	$(VENV)/bin/pip install -q matplotlib
 	$(VENV)/bin/python scripts/datasheet.py
+
+# Rewrite the leaf cell schematics from their generators
+PYTHON ?= python3
+
+.PHONY: schematics
+schematics:
+	$(PYTHON) scripts/gen_cells.py --dir xschem

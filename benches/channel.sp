@@ -12,6 +12,7 @@
 .csparam tsettlec = {tsettle}
 .csparam trowc = {trow}
 .csparam tend = {trow + 5u}
+.csparam vddc = {vdd}
 
 * Supplies ramp from zero, so the bias starts as at power-up
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -40,7 +41,7 @@ xlogic clk rstn start q s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 cal done vdd 0 kaycol_trim
 .control
 set num_threads = 1
 tran 10n $&tend 0 2u
-let vhalf = @vdd[dc] / 2
+let vhalf = vddc / 2
 let t0 = trowc
 
 * Code found and the offset it leaves in unity feedback
