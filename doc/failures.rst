@@ -36,6 +36,17 @@ Front end
   benches now run with gmin = 1e-15.
 - With 4 um2 of junction diode as the bench photodiode, 12% of the signal stayed behind after a
   200 ns transfer. The diode is now 1 um2, which leaves 2.3% at tt.
+- The read-noise estimate first missed its limit (441 uV at tt, 507 uV at ff). Split by band, the
+  source follower's share was 1/f noise of a 1/0.5 gate, and the bias shares were noise up to a
+  few MHz copied into the column sink, which the follower turns into column voltage. The follower
+  is now 4/1, the sink units 4/8 for half the gm, and the sink gates sit behind a 2 MOhm
+  res_high_po and 3.3 pF filter with a pole near 25 kHz. The estimate is now 313, 280 and 351 uV
+  at tt, ss and ff.
+- An 8/2 follower first tried for the noise added about 12 fF to the floating diffusion, so the
+  0.25 V step needed about 4 fC, which forward-biases the bench photodiode at ss. A 2/1 one had
+  0.3 V more Vgs and 17% less gm at ff, which raised the sink's share. The follower is 4/1.
+- A 1 MOhm sink-gate filter resistor put about 60 uV of its own noise on the column. It is 2 MOhm,
+  with the sinks' gm halved.
 - Srst alone injected -0.68 mV at OUT, and with a full-size dummy +0.71 mV. A 0.84 um switch
   with a 0.42 um dummy gives 0.05 mV at tt.
 
