@@ -99,7 +99,8 @@ print vos_low_mv vos_mid_mv vos_high_mv
 
 * Keep the transfer for the datasheet
 let codes = vector(64) - 32
-wrdata dac_transfer.txt codes vos
+setscale codes
+wrdata dac_transfer.txt vos
 print range_mv
 print step_mv
 .endc

@@ -121,7 +121,7 @@ def plots(spec, folder):
     # Draw the DAC transfer at each corner
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        _, codes, vos = read_columns(spec / f"dac/{corner}/dac_transfer.txt", 2)
+        codes, vos = read_columns(spec / f"dac/{corner}/dac_transfer.txt", 1)
         axis.plot(codes, [v * 1e3 for v in vos], marker=".", label=corner)
     finish(figure, axis, "trim code k", "offset in the loop (mV)", "Trim DAC transfer")
     figure.savefig(folder / "dac_transfer.png")

@@ -225,6 +225,10 @@ def latch():
     sheet.poly("RINN", -1000, 450, None, 8, "INN", "GN", "VSS", series, model="res_high_po_0p35")
     sheet.mim("CGP", -1600, 650, 7, 7, "GP", "VSS", local)
     sheet.mim("CGN", -1000, 650, 7, 7, "GN", "VSS", local)
+
+    # Lines to the trim logic
+    sheet.wire_load("CWQ", 3000, 150, "5f", "Q", "VSS")
+    sheet.wire_load("CWQB", 3000, 400, "5f", "QB", "VSS")
     return sheet
 
 
