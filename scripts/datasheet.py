@@ -153,18 +153,18 @@ def revision():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "an unknown revision"
     return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
-def write(rows, output, images):
+def write(rows, output, images, source):
     values = summary(rows)
     about = limits()
     stamp = datetime.date.today().isoformat()
-    run = f"signoff run signoff/kaycol.toml on {revision()}, {stamp}"
+    run = f"signoff run signoff/kaycol.toml on {source}, {stamp}"
     lines = [
         "KAYCOL datasheet",
         "================",
@@ -205,10 +205,11 @@ def main(argv=None):
     spec, output = Path(args.spec), Path(args.out)
     try:
         rows = read_table(spec / "values.csv")
+        source = revision()
         print("datasheet: drawing curves")
         images = plots(spec, output.parent / "img")
         print("datasheet: writing the table")
-        write(rows, output, images)
+        write(rows, output, images, source)
     except Bad as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
