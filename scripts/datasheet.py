@@ -72,7 +72,7 @@ def summary(rows):
     """The worst value of each row at each corner, with the netlist it came from."""
     values = {}
     for row in rows:
-        corner = row["where"].split()[0].split("_")[0]
+        corner = row["where"].split()[0].split("_")[0].rstrip(",")
         key = (row["row"], corner)
         values.setdefault(key, []).append(float(row["value"]))
         values[(row["row"], "netlist")] = [row["netlist"]]
