@@ -26,7 +26,32 @@ with its inputs shorted and a StrongARM latch reads the sign of its output.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the run `signoff run signoff/kaycol.toml` on commit 0c0f534
+(2026-12-25), on the schematic with estimated wire loads and junction areas; no layout is drawn
+yet. Offsets come from 20 fixed-seed mismatch samples at ss and ff, given as least to greatest.
+`doc/datasheet.rst` has the same run in full, with its curves.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Whole-channel CDS gain, with calibration | 3.96 to 4.04 | 3.993 | 3.989 | 3.994 |
+| Channel power, latch at 10 MHz (uW) | at most 470 | 145.5 | | |
+| Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 1.245 | 1.408 | 1.107 |
+| Phase margin, gain-4 loop, 2 pF (deg) | at least 55 | 111.3 | 117.8 | 109.0 |
+| Phase margin, unity-feedback reset phase, 2 pF (deg) | at least 45 | 67.6 | 71.6 | 60.1 |
+| Closed-loop gain | 3.96 to 4.04 | 3.997 | 3.998 | 3.997 |
+| Read noise at the column, estimate from .noise plus kT/C (uV rms) | at most 400 | 313 | 280 | 351 |
+| Op-amp offset in the loop after trim (mV) | at most 1 | | 0.017 to 0.226 | 0.023 to 0.377 |
+| Trim range less the offset before trim (mV) | at least 0 | | 4.26 to 13.40 | 9.70 to 18.68 |
+| Offset before trim, printed (mV) | | | 0.04 to 8.49 | 0.05 to 8.41 |
+| Trim DAC range, each polarity (mV) | at least 12 | 15.85 | 12.57 | 17.97 |
+| Largest trim DAC step (mV) | at most 1 | 0.510 | 0.406 | 0.577 |
+| Bias within 2% after a 10 us supply ramp (us) | at most 5 | 0 | 0 | 0 |
+| Gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00033 | 0.00034 |
+
+A bias time of 0 means that the bias current is already within 2% of its final value when the
+ramp ends. The power leaves out the trim logic, which draws no current while it is co-simulated.
+The model, the logic's own bench and flow, and the core's layout are not built yet, so their rows
+are open; `signoff/pending` lists them with every other open item.
 
 ## Using the channel
 
