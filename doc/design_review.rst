@@ -22,8 +22,9 @@ covers it.
        search drifts to about k = +16.
      - serious
      - CLK runs at 2 kHz in calibration with one decision a clock, so a trial lasts 250 us.
-     - loop bench prints A0, wu and the ratio of the trial to A0/wu at every corner, with a
-       goal of at least 3; trim bench at ss and ff over 20 samples; channel bench at every corner.
+     - loop bench prints A0, A0/wu and the ratio of the trial to A0/wu at every corner, and
+       stops with an error below 3 (4.9 at ss); trim bench at ss and ff over 20 samples; channel
+       bench at every corner.
        The logic bench's check of one decision a clock is pending with that bench.
    * - R2
      - A body-affected nfet_01v8 replica stacked on Vgs7 needs about 1.67 V at ss, 1.62 V and
@@ -32,8 +33,9 @@ covers it.
      - serious
      - Nulling transistor and its replica are nfet_01v8_lvt. VBC stays at or below 1.40 V with at
        least 0.15 V across the feeding PMOS.
-     - loop bench prints VBC and the feeding PMOS's Vsd at every corner, with goals on both;
-       phase_margin and reset_phase_margin at every corner.
+     - loop bench prints VBC and the feeding PMOS's Vsd at every corner and stops with an error
+       outside those bounds (1.31 V and 0.31 V at ss); phase_margin and reset_phase_margin at
+       every corner.
    * - R3
      - Moving one unit from TRB to TRA changes the imbalance by 2Iu, so a step sized as Iu/gm1
        doubles, and the end codes would carry more than the branch current.
