@@ -69,9 +69,9 @@ until the next START or reset. The trim step follows nkT/q while the pair's offs
 you must calibrate again (a new rising START) after the die temperature has moved by 4 C since the
 last calibration.
 
-After power-up, the bias settles within 2 us of the supply, but the column sink current follows
-its gate filter with a time constant of about 7 us, so allow 50 us before the first row. The
-calibration covers this.
+After power-up, the bias current is within 2% of its final value by the end of a 10 us supply
+ramp, but the column sink current follows its gate filter (2 MOhm and 3.3 pF, about 7 us), so
+allow 50 us before the first row. The calibration covers this.
 
 In a row, SEL and RSTB are active and Srst is closed. RSTB releases at 1.0 us, Srst opens at
 1.55 us, and TX pulses for 200 ns at 1.6 us. OUT is valid 1.5 us after the TX rising edge, at
