@@ -26,7 +26,7 @@ with its inputs shorted and a StrongARM latch reads the sign of its output.
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/kaycol.toml` on commit 0c0f534
+Every figure below comes from the run `signoff run signoff/kaycol.toml` on commit 359000c
 (2026-12-25), on the schematic with estimated wire loads and junction areas; no layout is drawn
 yet. Offsets come from 20 fixed-seed mismatch samples at ss and ff, given as least to greatest.
 `doc/datasheet.rst` has the same run in full, with its curves.
