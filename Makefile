@@ -17,6 +17,21 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+# Draw the core and picture it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(wildcard layout/*.tcl)
+
+.PHONY: layout
+layout: build/layout/kaycol_core.gds
+
+build/layout/kaycol_core.gds: $(LAYOUT)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kaycol_core.tcl < /dev/null
+	@test -s $@ || { echo "$@: Magic wrote no layout"; exit 1; }
+
+doc/img/kaycol_core_layout.png: build/layout/kaycol_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 # Compile the trim logic for co-simulation
 RTL := rtl/kaycol_sar.sv rtl/kaycol_trimdec.sv rtl/kaycol_trimlogic.sv rtl/kaycol_trimlogic_cosim.sv
 
@@ -31,9 +46,10 @@ build/rtl/kaycol_trimlogic_cosim.vvp: $(RTL)
 CONFIGS := $(wildcard signoff/kaycol*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTEST ?= python3 -m pytest
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: build channel test signoff unit clean
-build: xschem rtl
+build: xschem rtl layout
 
 # Read out one row with calibration at the typical corner
 channel: build
@@ -58,14 +74,20 @@ VENV := build/venv
 $(VENV)/bin/python:
 	python3 -m venv --system-site-packages $(VENV)
 
+# Trim bench over 100 mismatch samples at ss and ff, outside CI
+.PHONY: mismatch
+mismatch: build
+	signoff sim signoff/kaycol.toml trim --corner ss,ff --samples 100 --out build/mismatch
+	cat build/mismatch/spec/table.md
+
 .PHONY: datasheet
-datasheet: $(VENV)/bin/python
+datasheet: $(VENV)/bin/python doc/img/kaycol_core_layout.png
 	$(VENV)/bin/pip install -q matplotlib
 	$(VENV)/bin/python scripts/datasheet.py
 
-# Rewrite the leaf cell schematics from their generators
+# Rewrite the trim DAC's regular array from its writer
 PYTHON ?= python3
 
 .PHONY: schematics
 schematics:
-	$(PYTHON) scripts/gen_cells.py --dir xschem
+	$(PYTHON) xschem/gen_trimdac.py

@@ -11,10 +11,8 @@ rvcm vcm_src vcm 1k
 xcore vdd 0 vcm out out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
 cload out 0 2p
 
-* Column sink on the bias copy
-xload col ibcol 0 kaycol_colload
-vcol col_src 0 {vddpix - 1.6}
-rcol col_src col 2k
+* Bias copy into a source at the column load's diode level
+vibcol ibcol 0 1.1
 
 .control
 set num_threads = 1

@@ -151,6 +151,7 @@ end
 * Offsets at the found code, before trim, and the range margin
 let vos_trimmed_mv = 1e3 * abs(vos_found)
 let vos_untrimmed_mv = 1e3 * abs(vos_forced[0] + vos_forced[1]) / 2
+let vos_before_mv = 1e3 * (vos_forced[0] + vos_forced[1]) / 2
 let range_margin_mv = 1e3 * vos_forced[2]
 if -vos_forced[3] < vos_forced[2]
   let range_margin_mv = -1e3 * vos_forced[3]
@@ -163,6 +164,7 @@ print vos_k0_mv vos_km1_mv vos_k31_mv vos_km32_mv
 print code
 print vos_trimmed_mv
 print vos_untrimmed_mv
+print vos_before_mv
 print range_margin_mv
 .endc
 .end

@@ -25,6 +25,44 @@ Core
   (its subthreshold slope factor is near 2), short of the plan's 20. The unit current was set to
   about I1/200 instead of I1/120, so the step stays at or below 0.75 mV at ff and the range at or
   above 12.5 mV at ss.
+- Settling missed its limit at two crossings of the ranges on the schematic (1.53 us at ss,
+  1.62 V, 85 C, high passives; 1.61 us at ff, 1.98 V, 85 C, high passives), and read 1.41 us at
+  ss. The column set it: a 5 uA sink copied from the constant-gm current, which falls as the
+  resistor rises. MC1 is now two 2 um fingers of the VBP family into five sink units, about
+  10 uA in the column, and the worst crossing settles in 1.13 us on the schematic.
+- The trim range was 12.36 mV at ss with low passives, 4.1 sigma of the offset before trim. The
+  step follows nkT/q, so the range at -40 C and the largest step at 85 C pull against each other
+  within a window of about 5%. A 16-unit diode gave 14.7 mV of range and a 15-unit one left a
+  0.746 mV step. The reference is now three tail fingers in series with one, into 23 diode
+  units: 15.6 mV or more of range and 0.74 mV or less of step at every corner and crossing.
+- The nulling device's stated reason gave Rz as about 7/gm7. The operating point gives Rz times
+  gm7 of about 15 at every corner, so the zero lies near the unity-gain frequency. The reason
+  beside M16 now says so.
+
+Layout of the core
+------------------
+
+- The first extracted core lost 10 to 12 degrees of reset-phase margin against the schematic and
+  read 46.7 degrees at ff, 1.98 V, -40 C, 1.7 above the limit. Removing the wiring capacitors
+  net by net showed TRA and TRB as the largest shares: both ran 145 um over the DAC array to its
+  switch row at the bottom (25 fF each). The switch row and the reference now sit at the top of
+  the DAC, next to the op-amp (TRA and TRB about 27 um, 7 fF), and Cc grew from 15 x 15 um to
+  17 x 17 um. The reset-phase margin is now 54.3 degrees there.
+- The first Rz figure, from the current into OUT, read 27 kOhm on the extracted core where the
+  schematic gave 16 kOhm. M6 answers VBP, which the layout couples to TRA and OUT, and that
+  current flows into OUT too. Rz now comes from the TRA-to-NZ time constant over a reference
+  capacitor of Cc's size in the bench.
+- Settling on the extracted core read 1.50 us at ff and 1.60 us at ff, -40 C, against 0.90 us on
+  the schematic. OUT crept by 0.4 mV/us after the step. Each output step couples into VBP
+  through 17 fF of wiring capacitance in the op-amp's layout, IBCOL follows VBP for about 1 us, and
+  the 7 us filter of the sink gates gives that charge back slowly. Splitting the li plate of
+  the M6 gates took 2 fF off, and the filter resistor went from 2 to 4 MOhm, which halves what
+  the filter passes and slows its return: 0.80 us at ff, -40 C.
+- The bias start-up fault first seemed to leave the extracted bias starting by itself. `make
+  layout` depended only on the top script, so the faulted copy kept the old GDS. The GDS now
+  depends on every script in layout/.
+- A decap of 1 to 4 pF from VBP to VDD was tried against the creep above and did not shorten
+  the settling; 20 pF did, which is too large for the strip.
 
 Front end
 ---------
@@ -73,6 +111,15 @@ Benches
   samples were unrelated, and read 506 uV at tt, most of it 1/f noise of the source follower that
   CDS cancels. Each phase is now run in quarter-decade bands weighted by 2 sin^2(pi f dt), with
   dt = 1.55 us between the samples.
+- The calibration search of the loop bench lost its bounds after its first operating point.
+  ngspice puts a vector made by let into the current plot, and each op makes a new plot. The
+  search keeps its vectors in the const plot.
+- The loop bench first took the trial's time constant in the reset phase at OUT = 0.35 V and
+  printed 38 us at tt, while the search sees about 73 us with OUT near VREF. It now finds the
+  input that puts OUT at VREF in the calibration set-up and takes the open-loop pole there.
+- A bench that released the bias from its zero-current state (.ic on VBP, then a transient)
+  was tried as a second start-up check. At ss its operating point converged only through
+  ngspice's transient fallback, which left the bias already running, so the check was dropped.
 - The loop bench first took the voltage-injection ratio the wrong way round, and gave a 32 MHz
   crossover and 31 degrees in the reset phase. With Tv = -V(amplifier side)/V(return side) the
   method matches an exact loop on a hand-solved test circuit.

@@ -11,6 +11,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss", "ff"]
 CONDITIONS = {"tt": "tt, 1.8 V, 3.3 V, 27 C", "ss": "ss, 1.62 V, 3.0 V, -40 C", "ff": "ff, 1.98 V, 3.6 V, 85 C"}
+CROSSINGS = ["ss_hot", "ff_lowv", "ff_cold", "ss_passlow", "ff_passhigh"]
+CROSSING_CONDITIONS = {
+    "ss_hot": "ss, 1.62 V, 3.0 V, 85 C, high passives",
+    "ff_lowv": "ff, 1.62 V, 3.0 V, 85 C, low passives",
+    "ff_cold": "ff, 1.98 V, 3.6 V, -40 C, low passives",
+    "ss_passlow": "ss, 1.62 V, 3.0 V, -40 C, low passives",
+    "ff_passhigh": "ff, 1.98 V, 3.0 V, 85 C, high passives",
+}
+TRACKING = [("gm7_ms", "gm7 (mS)"), ("rz_kohm", "Rz (kOhm)"), ("rz_gm7", "Rz times gm7")]
 
 
 class Bad(Exception):
@@ -51,13 +60,15 @@ def read_columns(path, count):
     return columns
 
 
-def limits():
-    """Each row's limit and description, from the locked rows."""
+def limits(*files):
+    """Each row's limit and description, from the configuration files named."""
     import tomllib
 
-    text = (ROOT / "signoff/kaycol.limits.toml").read_text()
+    rows = []
+    for name in files or ("signoff/kaycol.limits.toml",):
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     found = {}
-    for row in tomllib.loads(text).get("spec", []):
+    for row in rows:
         bound = []
         if "min" in row:
             bound.append(f"at least {row['min']:g}")
@@ -72,11 +83,46 @@ def summary(rows):
     """The worst value of each row at each corner, with the netlist it came from."""
     values = {}
     for row in rows:
-        corner = row["where"].split()[0].split("_")[0].rstrip(",")
+        corner = row["where"].split()[0].rstrip(",").split("_sample")[0]
         key = (row["row"], corner)
         values.setdefault(key, []).append(float(row["value"]))
         values[(row["row"], "netlist")] = [row["netlist"]]
     return values
+
+
+def read_prints(path, names):
+    """Figures that a bench printed as 'name = number' in an ngspice log."""
+    if not path.is_file():
+        raise Bad(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in names:
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise Bad(f"{path}: cannot read '{line.strip()}'") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise Bad(f"{path} does not print {', '.join(missing)}")
+    return found
+
+
+def core_drawn():
+    """True when the channel's configuration simulates the core from its layout."""
+    import tomllib
+
+    cells = tomllib.loads((ROOT / "signoff/include/benches.toml").read_text()).get("cell", [])
+    return any(cell["name"] == "kaycol_core" and cell.get("layout") for cell in cells)
+
+
+def source(netlist, drawn):
+    """What a row was simulated on, in the datasheet's words."""
+    if netlist == "configured":
+        return "extracted core" if drawn else "schematic"
+    if netlist == "schematic" and drawn:
+        return "extracted core, schematic front end"
+    return netlist
 
 
 def corner_cell(values, name, corner):
@@ -160,56 +206,88 @@ def revision():
     return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
-def write(rows, output, images, source):
+def table(lines, rows, about, corners, drawn):
     values = summary(rows)
-    about = limits()
+    lines += [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Unit"]
+    lines += [f"     - {corner}" for corner in corners]
+    lines.append("     - From")
+    for name, (text, bound, unit, stretch) in about.items():
+        netlist = values.get((name, "netlist"), ["not measured"])[0]
+        lines += [f"   * - {text}" + (" (stretch)" if stretch else ""), f"     - {bound}", f"     - {unit}"]
+        lines += [f"     - {corner_cell(values, name, corner)}" for corner in corners]
+        lines.append(f"     - {source(netlist, drawn) if netlist != 'not measured' else netlist}")
+    lines.append("")
+
+
+def tracking(lines, runs):
+    lines += [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
+    lines += [f"     - {label}" for _, label in TRACKING]
+    for corner, path in runs:
+        found = read_prints(path, [name for name, _ in TRACKING])
+        lines.append(f"   * - {corner}")
+        lines += [f"     - {found[name]:.3g}" for name, _ in TRACKING]
+    lines.append("")
+
+
+def write(rows, output, images, revision_text, crossings=None, core=None, runs=()):
+    drawn = core_drawn()
     stamp = datetime.date.today().isoformat()
-    run = "signoff run signoff/kaycol.toml"
+    built = "on the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch"
     lines = [
         "KAYCOL datasheet",
         "================",
         "",
-        f"This page is generated by scripts/datasheet.py on {stamp}, at {source}, from the last run of `{run}`.",
-        "Every figure below comes from that run, on the schematic with estimated wire loads, unless its",
-        "row says otherwise. Rows with a range give the least and greatest of the mismatch samples.",
+        f"This page is generated by scripts/datasheet.py on {stamp}, at {revision_text}, from the last runs",
+        "of `signoff run` on signoff/kaycol.toml, signoff/kaycol_crossings.toml and signoff/kaycol_core.toml.",
+        "Every figure below comes from those runs, " + (built if drawn else "on the schematic with estimated wire loads") + ",",
+        "as the From column says. Rows with a range give the least and greatest of the mismatch samples.",
         "",
         "Corners: " + "; ".join(CONDITIONS[c] for c in CORNERS) + ".",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Row",
-        "     - Limit",
-        "     - Unit",
-        "     - tt",
-        "     - ss",
-        "     - ff",
-        "     - From",
     ]
-    for name, (text, bound, unit, stretch) in about.items():
-        netlist = values.get((name, "netlist"), ["not measured"])[0]
-        lines += [f"   * - {text}" + (" (stretch)" if stretch else ""), f"     - {bound}", f"     - {unit}"]
-        lines += [f"     - {corner_cell(values, name, corner)}" for corner in CORNERS]
-        lines.append(f"     - {netlist}")
-    lines += ["", "Curves", "------", ""]
+    table(lines, rows, limits("signoff/kaycol.limits.toml", "signoff/kaycol.toml", "signoff/include/benches.toml"),
+          CORNERS, drawn)
+    if crossings is not None:
+        lines += ["Crossings", "---------", "", "The run of signoff/kaycol_crossings.toml holds the short rows at five more corners:",
+                  "; ".join(CROSSING_CONDITIONS[c] for c in CROSSINGS) + ".", ""]
+        table(lines, crossings, limits("signoff/kaycol_crossings.toml", "signoff/include/benches.toml"), CROSSINGS, drawn)
+    if core is not None:
+        lines += ["Core alone", "----------", "", "The run of signoff/kaycol_core.toml checks the core's layout (DRC, LVS and",
+                  "extraction) and holds the trim DAC step on the extracted core alone, with IBCOL into a bench source.", ""]
+        table(lines, core, limits("signoff/kaycol_core.toml"), CORNERS, drawn)
+    if runs:
+        lines += ["Tracking of the nulling device", "------------------------------", "",
+                  "The loop bench prints gm7 and Rz from net voltages and bench currents: Rz is the TRA to NZ time constant",
+                  "over a reference capacitor of Cc's size, so it includes the wiring capacitance on NZ.", ""]
+        tracking(lines, runs)
+    lines += ["Curves", "------", ""]
     for image in images:
         lines += [f".. image:: img/{image}", ""]
     output.write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write doc/datasheet.rst and its plots from a sign-off run")
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.rst and its plots from the sign-off runs")
     parser.add_argument("--spec", default=str(ROOT / "build/signoff/kaycol/spec"))
+    parser.add_argument("--crossings", default=str(ROOT / "build/signoff/kaycol_crossings/spec"))
+    parser.add_argument("--core", default=str(ROOT / "build/signoff/kaycol_core/spec"))
     parser.add_argument("--out", default=str(ROOT / "doc/datasheet.rst"))
     args = parser.parse_args(argv)
     spec, output = Path(args.spec), Path(args.out)
+    crossings, core = Path(args.crossings), Path(args.core)
     try:
         rows = read_table(spec / "values.csv")
-        source = revision()
+        crossing_rows = read_table(crossings / "values.csv")
+        core_rows = read_table(core / "values.csv")
+        runs = [(c, spec / f"loop/{c}/run.log") for c in CORNERS]
+        runs += [(c, crossings / f"loop/{c}/run.log") for c in CROSSINGS]
+        revision_text = revision()
         print("datasheet: drawing curves")
         images = plots(spec, output.parent / "img")
-        print("datasheet: writing the table")
-        write(rows, output, images, source)
+        if (output.parent / "img/kaycol_core_layout.png").is_file():
+            images.append("kaycol_core_layout.png")
+        print("datasheet: writing the tables")
+        write(rows, output, images, revision_text, crossing_rows, core_rows, runs)
     except Bad as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
