@@ -4,8 +4,10 @@ Design review
 The channel plan was reviewed before design work by working concrete cases through it by hand:
 headroom, range, stability and start-up at the worst corner, the trim search's sequence, and the
 CPU time of the longest run. No simulation was run for the review. A second review of the plan and
-the specification added cases S1 to S3. Each case below is kept with the test or run that now
-covers it.
+the specification added cases S1 to S3. A review of the first cut, measured on the schematic at
+the crossings of the specification's ranges, added C1 to C5, and a review of the plan for the
+layout, model, logic flow and crossings added F1 to F5. Each case below is kept with the test or
+run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +24,10 @@ covers it.
        search drifts to about k = +16.
      - serious
      - CLK runs at 2 kHz in calibration with one decision a clock, so a trial lasts 250 us.
-     - loop bench prints A0, A0/wu and the ratio of the trial to A0/wu at every corner, and
-       stops with an error below 3 (4.9 at ss); trim bench at ss and ff over 20 samples; channel
-       bench at every corner.
+     - loop bench finds the input that puts OUT at VREF in the calibration set-up and prints the
+       open-loop time constant there, the trial's ratio to it and the decision error it leaves;
+       the row calibration_decision holds that error to 50 uV (15.8 uV at ss, a ratio of 1.7);
+       trim bench at ss and ff over 20 samples; channel bench at every corner.
        The logic bench's check of one decision a clock is pending with that bench.
    * - R2
      - A body-affected nfet_01v8 replica stacked on Vgs7 needs about 1.67 V at ss, 1.62 V and
@@ -96,9 +99,9 @@ covers it.
        Every trim run calibrates and measures at one temperature, so no offset row sees it.
      - serious
      - A START after DONE runs a fresh search, and the datasheet requires a new calibration
-       after a 4 C change in die temperature. That bound is the 0.2 mV left in the offset
-       budget, divided by the largest correction (12 mV) and scaled by the coldest absolute
-       temperature (233 K).
+       after a 3 C change in die temperature. That bound is the 0.2 mV left in the offset
+       budget, divided by the largest correction (16 mV, the trim range at -40 C) and scaled by
+       the coldest absolute temperature (233 K).
      - The fresh search is in the logic now. The logic bench's second-START test is pending
        with that bench (sar_tb).
    * - S2
@@ -118,3 +121,71 @@ covers it.
      - The calibration unit is one full Iu sink that CAL switches onto TRB, 64 units in all,
        and Iu/I1 is set so that the step stays within 0.75 mV at the lowest gm1/I1.
      - trim bench at ss and ff over 20 samples, dac bench at every corner.
+   * - C1
+     - Settling missed at two crossings on the schematic (1.53 us at ss, 1.62 V, 85 C, high
+       passives; 1.61 us at ff, 1.98 V, 85 C, high passives) and read 1.41 us at ss. The column
+       set it, and its 5 uA sink fell as the bias resistor rose.
+     - serious
+     - Five sink units on a 2 uA copy, about 10 uA in the column: 1.13 us at the worst crossing
+       on the schematic before layout. On the extracted core an output step disturbed the sink
+       gates through VBP, so the gate filter resistor went from 2 to 4 MOhm.
+     - settle bench at every corner and crossing on the extracted core: 1.05 us at ss, 1.21 us at
+       ss, 1.62 V, 85 C, high passives.
+   * - C2
+     - The trim range was 12.57 mV at ss and 12.36 mV at ss with low passives, 4.2 sigma of the
+       offset before trim.
+     - serious
+     - DAC reference of three tail fingers in series with one, into 23 diode units.
+     - dac bench, trim_range and the row trim_range_5sigma (at least 15 mV) at every corner and
+       crossing: 15.58 mV at ff, -40 C; trim_step 0.74 mV at ff, 1.62 V, 85 C; the 100-sample
+       mismatch runs.
+   * - C3
+     - The loop bench took the trial's time constant in the reset phase at OUT = 0.35 V (38 us at
+       tt), not where the search works (about 73 us near VREF).
+     - minor
+     - The loop bench takes it open loop in the calibration set-up with OUT at VREF, and gives
+       the decision error that a 250 us trial leaves.
+     - loop bench at every corner and crossing; row calibration_decision, 15.8 uV at worst.
+   * - C4
+     - Six leaf schematics were typed out by a writer as sheets of labelled devices with no
+       wires.
+     - minor
+     - The schematics are drawn in xschem with wires and a reason beside each device, and the
+       writer is gone. Only the trim DAC's regular array keeps one, beside its output.
+     - make xschem; a unit test compares the DAC writer's output with the committed sheet; the
+       bias start-up fault patches the schematic and the layout script.
+   * - C5
+     - The nulling device's reason gave Rz as about 7/gm7, where the operating point gives
+       about 15, and no bench showed the tracking.
+     - minor
+     - Reason corrected. The loop bench prints gm7, Rz and their product.
+     - loop bench at every corner and crossing on the extracted core: Rz times gm7 from 16.1 to
+       17.5, with Rz including the wiring capacitance on NZ.
+   * - F1
+     - The channel bench was to run the flow's gate netlist, which no build step would make.
+     - serious
+     - The flow becomes a build step that writes the gate netlist and its SPICE form.
+     - pending with the logic's flow (sar_flow, power_logic).
+   * - F2
+     - The model's gain used the small-signal gain at the final OUT, about 9 mV off the
+       transistors at ss.
+     - serious
+     - The model solves the charge balance with the op-amp's large-signal DC transfer.
+     - pending with the model (model, model_bench).
+   * - F3
+     - The model had no calibration mode, so a search around it would end at k = 31.
+     - serious
+     - The model gets a calibration mode from the same block runs.
+     - pending with the model and the logic bench (sar_tb).
+   * - F4
+     - Rz times gm7 from device probes would void the loop bench on the extracted core.
+     - serious
+     - gm7 comes from the current into OUT, held at AC ground, against v(TRA), and Rz from the
+       TRA-to-NZ time constant over a reference capacitor in the bench. No deck probes a
+       device inside the core.
+     - loop bench on the extracted core at every corner and crossing.
+   * - F5
+     - The trim logic's 10 MHz clock through every row would draw about 7 uW.
+     - minor
+     - Gate the logic's clock.
+     - pending with the logic's gate netlist (power_logic).

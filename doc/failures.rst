@@ -58,6 +58,10 @@ Layout of the core
   the 7 us filter of the sink gates gives that charge back slowly. Splitting the li plate of
   the M6 gates took 2 fF off, and the filter resistor went from 2 to 4 MOhm, which halves what
   the filter passes and slows its return: 0.80 us at ff, -40 C.
+- With Cc at 17 x 17 um and the layout's capacitance, the unity-gain frequency in unity feedback
+  is 16 to 35 MHz over the corners and crossings, under the op-amp target of 25 MHz at four of
+  them (16.1 MHz at ff, 1.98 V, 3.0 V, 85 C, high passives). Settling, which that target served,
+  is met everywhere (1.21 us at worst), so the target was not restored.
 - The bias start-up fault first seemed to leave the extracted bias starting by itself. `make
   layout` depended only on the top script, so the faulted copy kept the old GDS. The GDS now
   depends on every script in layout/.

@@ -1,4 +1,4 @@
-# kaycol_bias layout
+# KAYCOL bias layout
 
 namespace eval kaycol_bias {
 

@@ -16,13 +16,16 @@ set y_ota [expr {$y_dac + $dac_h + $gap}]
 set y_bias [expr {$y_ota + $ota_h + $gap}]
 set core_h [expr {$y_bias + $bias_h}]
 
+# Give a length in microns
 proc um {value} { return [format %.3fum $value] }
 
+# Paint a box
 proc rect {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
+# Paint a box and name its net
 proc tag {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     box [um $x1] [um $y1] [um $x2] [um $y2]

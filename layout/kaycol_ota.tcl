@@ -1,4 +1,4 @@
-# kaycol_ota layout
+# KAYCOL op-amp layout
 
 # Set the device sizes
 set ::ota(wn)     3.0   ;# NMOS finger width (M3, M4, M7)
@@ -332,8 +332,8 @@ proc draw_kaycol_ota {} {
     }
 
     # Strap each row's gates and join them at the left end only
-    # A full li plate between the rows put VBP under the OUT bar, and the 17 fF it added
-    # let each output step disturb the column current.
+    # A full li plate between the rows would put VBP under the OUT bar, and every output
+    # step couples through VBP into the column current.
     lassign [ota_pad $p2 t] g20 g21
     lassign [ota_pad $p1 b] g10 g11
     set gl [expr {[ota_fx $p2 1]-$lp/2.0}]

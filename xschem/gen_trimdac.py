@@ -73,7 +73,7 @@ def build():
     for index in range(DIODE_UNITS):
         sheet.mos("nfet_01v8", f"MDIODE{index}", 200 * index, 200, UNIT_W, UNIT_L, 1,
                   "NBIAS", "NBIAS", "VSS", "VSS",
-                  "diode of 23 units: step 0.52 to 0.74 mV, range 15.7 mV or more" if index == 0 else None)
+                  "diode of 23 units: step 0.50 to 0.74 mV, range 15.6 mV or more" if index == 0 else None)
 
     # Steered groups: thermometer segments, binary bits, calibration unit
     groups = [(f"S{index}", SEGMENT_UNITS) for index in range(1, SEGMENTS + 1)]

@@ -9,7 +9,7 @@ T {W=4 L=8: 2 uA at Vgs 1.0 to 1.2 V, W/L = 1/2 for low gm and noise current} -1
 T {about 4 MOhm, no DC current: a 12 kHz pole with CF keeps bias noise,
 and output steps coupled into VBP, off the column} 120 -90 0 0 0.2 0.2 {}
 T {40x40 um, about 3.3 pF: filter cap of the sink gates} 120 170 0 0 0.2 0.2 {}
-T {five sink units as MREF, 10 uA: the column settles in 1.2 us with high passives} 240 -60 0 0 0.2 0.2 {}
+T {five sink units as MREF, 10 uA: the row settles in 1.21 us at ss, 85 C, high passives} 240 -60 0 0 0.2 0.2 {}
 N 20 -100 20 -50 {lab=IBCOL}
 N -20 0 -20 -50 {lab=IBCOL}
 N -20 -50 20 -50 {lab=IBCOL}

@@ -13,7 +13,7 @@ T {M4 matches M3} 40 140 0 0 0.2 0.2 {}
 T {W=120 L=1: 57 uA, 0.27 V Vsd at ss and OUT = 1.35 V} 360 -250 0 0 0.2 0.2 {}
 T {W/L=96, 12x M4 (Eq. 1), L=0.75 for gain at OUT = 0.35 V} 360 120 0 0 0.2 0.2 {}
 T {W=14 L=0.5 triode on VBC: Rz about 15/gm7 at every corner, zero near the unity-gain frequency} 360 -20 0 0 0.2 0.2 {}
-T {17x17 um, 0.6 pF: 50 deg of reset-phase margin at ff, -40 C with the layout, bottom plate on NZ} 360 -120 0 0 0.2 0.2 {}
+T {17x17 um, 0.6 pF: 54 deg of reset-phase margin at ff, -40 C with the layout, bottom plate on NZ} 360 -120 0 0 0.2 0.2 {}
 N 20 -170 20 -130 {lab=TAIL}
 N -100 -130 20 -130 {lab=TAIL}
 N 20 -130 140 -130 {lab=TAIL}

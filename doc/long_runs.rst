@@ -1,0 +1,49 @@
+Long runs
+=========
+
+These runs are too long for CI. Each is a make target, and its results are kept here as they
+came out, misses included, with the command and the commit that made them.
+
+Trim over 100 mismatch samples
+------------------------------
+
+`make mismatch` runs the trim bench, with the co-simulated search, over 100 fixed-seed mismatch
+samples at ss and at ff:
+
+    signoff sim signoff/kaycol.toml trim --corner ss,ff --samples 100 --out build/mismatch
+
+It was run on commit b38f780 (2026-12-25), in a clean clone, on the extracted core with the
+schematic sampler, column load and latch, and took 7 min 46 s on 8 cores. Every sample meets the
+specification's offset rows at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, 100 samples
+     - ff, 100 samples
+   * - Op-amp offset in the loop after trim (mV)
+     - at most 1
+     - 0.004 to 0.304
+     - 0.003 to 0.472
+   * - Trim range less the offset before trim (mV)
+     - at least 0
+     - 8.69 to 17.94
+     - 15.61 to 24.37
+   * - Offset before trim, magnitude (mV, printed)
+     -
+     - 0.0005 to 5.18
+     - 0.03 to 5.35
+   * - Sigma of the offset before trim (mV, printed)
+     -
+     - 2.34
+     - 2.39
+   * - Code found
+     -
+     - -12 to 8
+     - -8 to 6
+
+The trim range at ss (15.96 mV on the nominal core) is 6.8 times the sigma of the offset before
+trim, and the worst sample keeps 8.7 mV of it unused. The largest trimmed offset, 0.47 mV at ff,
+leaves 0.53 mV of the 1 mV limit.

@@ -26,32 +26,60 @@ with its inputs shorted and a StrongARM latch reads the sign of its output.
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/kaycol.toml` on commit 359000c
-(2026-12-25), on the schematic with estimated wire loads and junction areas; no layout is drawn
-yet. Offsets come from 20 fixed-seed mismatch samples at ss and ff, given as least to greatest.
-`doc/datasheet.rst` has the same run in full, with its curves.
+Every figure below comes from the runs of `signoff run` on commit RUNCOMMIT (2026-12-25), made by
+`bash .ci/run` on a clean clone. Every row simulates the core (op-amp, bias and trim DAC) extracted
+from its layout, capacitance only, with the schematic pixel, column load, sampler and latch around
+it. The schematics carry junction areas and estimated wire loads. Offsets come from 20 fixed-seed
+mismatch samples at ss and ff, given as least to greatest. `doc/datasheet.rst` has the same runs in
+full, with their curves.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Whole-channel CDS gain, with calibration | 3.96 to 4.04 | 3.993 | 3.989 | 3.994 |
-| Channel power, latch at 10 MHz (uW) | at most 470 | 145.5 | | |
-| Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 1.245 | 1.408 | 1.107 |
-| Phase margin, gain-4 loop, 2 pF (deg) | at least 55 | 111.3 | 117.8 | 109.0 |
-| Phase margin, unity-feedback reset phase, 2 pF (deg) | at least 45 | 67.6 | 71.6 | 60.1 |
-| Closed-loop gain | 3.96 to 4.04 | 3.997 | 3.998 | 3.997 |
-| Read noise at the column, estimate from .noise plus kT/C (uV rms) | at most 400 | 313 | 280 | 351 |
-| Op-amp offset in the loop after trim (mV) | at most 1 | | 0.017 to 0.226 | 0.023 to 0.377 |
-| Trim range less the offset before trim (mV) | at least 0 | | 4.26 to 13.40 | 9.70 to 18.68 |
-| Offset before trim, printed (mV) | | | 0.04 to 8.49 | 0.05 to 8.41 |
-| Trim DAC range, each polarity (mV) | at least 12 | 15.85 | 12.57 | 17.97 |
-| Largest trim DAC step (mV) | at most 1 | 0.510 | 0.406 | 0.577 |
+| Whole-channel CDS gain, with calibration | 3.96 to 4.04 | 3.991 | 3.991 | 3.991 |
+| Channel power, latch at 10 MHz (uW) | at most 470 | 160.2 | | |
+| Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 0.944 | 1.051 | 0.851 |
+| Phase margin, gain-4 loop, 2 pF (deg) | at least 55 | 106.7 | 112.7 | 104.7 |
+| Phase margin, unity-feedback reset phase, 2 pF (deg) | at least 45 | 67.3 | 76.0 | 61.0 |
+| Closed-loop gain | 3.96 to 4.04 | 3.992 | 3.993 | 3.991 |
+| Read noise at the column, estimate from .noise plus kT/C (uV rms) | at most 400 | 302 | 262 | 341 |
+| Op-amp offset in the loop after trim (mV) | at most 1 | | 0.011 to 0.256 | 0.003 to 0.416 |
+| Trim range less the offset before trim (mV) | at least 0 | | 11.16 to 16.60 | 18.04 to 23.26 |
+| Offset before trim, printed (mV) | | | 0.15 to 4.79 | 0.11 to 4.92 |
+| Trim DAC range, each polarity (mV) | at least 12 | 19.93 | 15.96 | 22.73 |
+| Largest trim DAC step (mV) | at most 1 | 0.646 | 0.519 | 0.735 |
 | Bias within 2% after a 10 us supply ramp (us) | at most 5 | 0 | 0 | 0 |
-| Gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00033 | 0.00034 |
+| Gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00031 | 0.00031 |
+| Trim DAC range, at least 5 sigma of the offset (mV) | at least 15 | 19.93 | 15.96 | 22.73 |
+| Decision error of a 250 us calibration trial (uV) | at most 50 | 6.7 | 15.8 | 1.6 |
 
-A bias time of 0 means that the bias current is already within 2% of its final value when the
-ramp ends. The power leaves out the trim logic, which draws no current while it is co-simulated.
-The model, the logic's own bench and flow, and the core's layout are not built yet, so their rows
-are open; `signoff/pending` lists them with every other open item.
+The last two rows are the project's own. A bias time of 0 means that the bias current is already
+within 2% of its final value when the ramp ends. The power leaves out the trim logic, which draws
+no current while it is co-simulated. The model and the logic's own bench and flow are not built
+yet, so their rows are open, and `signoff/pending` lists them with every other open item.
+
+The five crossings of the specification's ranges (`signoff/kaycol_crossings.toml`) hold the short
+rows at the same limits. Their worst figures are below; every row is met.
+
+| Row | Worst | Where |
+|---|---|---|
+| Whole-channel CDS gain | 3.989 | ss, 1.62 V, 3.0 V, 85 C, high passives |
+| Settling (us) | 1.205 | ss, 1.62 V, 3.0 V, 85 C, high passives |
+| Phase margin, gain-4 loop (deg) | 103.0 | ff, 1.98 V, 3.6 V, -40 C, low passives |
+| Phase margin, reset phase (deg) | 54.3 | ff, 1.98 V, 3.6 V, -40 C, low passives |
+| Closed-loop gain | 3.991 | ff, 1.62 V, 3.0 V, 85 C, low passives |
+| Read noise (uV rms, estimate) | 343 | ff, 1.62 V, 3.0 V, 85 C, low passives |
+| Trim DAC range (mV) | 15.58 | ff, 1.98 V, 3.6 V, -40 C, low passives |
+| Largest trim DAC step (mV) | 0.741 | ff, 1.62 V, 3.0 V, 85 C, low passives |
+| Bias start-up (us) | 0 | every crossing |
+| Calibration decision error (uV) | 12.0 | ff, 1.98 V, 3.0 V, 85 C, high passives |
+
+The core's layout (`signoff/kaycol_core.toml`) passes DRC (the kit's KLayout deck and Magic's full
+rules) and LVS (netgen), and its trim DAC, extracted and alone with IBCOL into a bench source, has
+a largest step of 0.646, 0.519 and 0.735 mV at tt, ss and ff. The core is a strip of 58.0 um by
+194.6 um (11,286 um2): the trim DAC at the bottom, the op-amp above it and the bias on top.
+
+The 100-sample mismatch runs of the trim bench at ss and ff, outside CI, are recorded in
+`doc/long_runs.rst`. Every sample meets the offset rows there, with 0.47 mV after trim at worst.
 
 ## Using the channel
 
@@ -66,12 +94,12 @@ A rising START, sampled on a falling clock edge, raises CAL and starts a search 
 search keeps each trial bit that leaves Q at 0 and ends after 7 falling edges (3.5 ms at 2 kHz),
 when CAL falls and DONE rises. Keep Scol and Srst open while CAL is high. The code then holds
 until the next START or reset. The trim step follows nkT/q while the pair's offset does not, so
-you must calibrate again (a new rising START) after the die temperature has moved by 4 C since the
+you must calibrate again (a new rising START) after the die temperature has moved by 3 C since the
 last calibration.
 
 After power-up, the bias current is within 2% of its final value by the end of a 10 us supply
-ramp, but the column sink current follows its gate filter (2 MOhm and 3.3 pF, about 7 us), so
-allow 50 us before the first row. The calibration covers this.
+ramp, but the column sink current follows its gate filter (4 MOhm and 3.3 pF, about 14 us), so
+allow 100 us before the first row. The calibration covers this.
 
 In a row, SEL and RSTB are active and Srst is closed. RSTB releases at 1.0 us, Srst opens at
 1.55 us, and TX pulses for 200 ns at 1.6 us. OUT is valid 1.5 us after the TX rising edge, at
@@ -88,9 +116,9 @@ VCM + 4 (Vreset - Vsignal).
 ## Building and testing
 
 The project needs the sky130A kit under `PDK_ROOT`, ngspice with d_cosim and Icarus Verilog,
-xschem, Yosys and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from
-`signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the open list in
-`signoff/pending`.
+xschem, Magic, Netgen, KLayout, Yosys and `signoff`, the project's sign-off tool. Only a last line
+of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is
+on the open list in `signoff/pending`.
 
 Read out one row with calibration at the typical corner (the main job):
 
@@ -101,15 +129,22 @@ Install what the checks need, build everything from source, sign off every confi
 
     bash .ci/run
 
-`make datasheet` writes `doc/datasheet.rst` and its curves from the last `signoff run`.
+| Target | What it does |
+|---|---|
+| `make xschem` | netlists the leaf cells into `build/xschem/` |
+| `make layout` | draws the core with `layout/kaycol_core.tcl` in batch Magic into `build/layout/kaycol_core.gds` |
+| `make mismatch` | runs the trim bench over 100 mismatch samples at ss and ff (about 8 minutes on 8 cores) |
+| `make datasheet` | writes `doc/datasheet.rst`, its curves and the layout picture from the last sign-off runs |
+| `make schematics` | rewrites the trim DAC's regular array from `xschem/gen_trimdac.py` |
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells, typed out by `scripts/gen_cells.py` and `scripts/gen_trimdac.py` |
+| `xschem/` | leaf cells drawn in xschem, and the writer of the trim DAC's regular array |
+| `layout/` | the core's Magic script (`kaycol_core.tcl`, run by `make layout`) and the three block scripts that it sources |
 | `spice/` | hand-written levels `kaycol_core` and `kaycol_channel` |
 | `rtl/` | trim search, decoder and the co-simulation wrapper |
 | `benches/` | ngspice decks of every row, with shared stimulus in `benches/include/` |
-| `scripts/` | read-noise estimate, datasheet and schematic writers |
-| `signoff/` | configuration, locked rows and the open list |
-| `doc/` | datasheet, design review and design failures |
+| `scripts/` | read-noise estimate, datasheet and layout picture writers |
+| `signoff/` | configurations (channel, crossings, core layout), locked rows, shared cells and benches, and the open list |
+| `doc/` | datasheet, design review, design failures and long runs |
 | `tests/` | unit tests, planted faults and test cases |
