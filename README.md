@@ -26,7 +26,7 @@ with its inputs shorted and a StrongARM latch reads the sign of its output.
 
 ## Results
 
-Every figure below comes from the runs of `signoff run` on commit RUNCOMMIT (2026-12-25), made by
+Every figure below comes from the runs of `signoff run` on commit 779fdbc (2026-12-25), made by
 `bash .ci/run` on a clean clone. Every row simulates the core (op-amp, bias and trim DAC) extracted
 from its layout, capacitance only, with the schematic pixel, column load, sampler and latch around
 it. The schematics carry junction areas and estimated wire loads. Offsets come from 20 fixed-seed
