@@ -8,13 +8,6 @@ source [file join $here kaycol_trimdac.tcl]
 # Strip of 58 um: DAC at the bottom, op-amp above it, bias on top
 set strip_w 58.0
 set gap 3.0
-set dac_h 122.59
-set ota_h 45.0
-set bias_h 21.0
-set y_dac 0.0
-set y_ota [expr {$y_dac + $dac_h + $gap}]
-set y_bias [expr {$y_ota + $ota_h + $gap}]
-set core_h [expr {$y_bias + $bias_h}]
 
 # Give a length in microns
 proc um {value} { return [format %.3fum $value] }
@@ -53,10 +46,22 @@ proc riser {name x y1 y2} {
     tag $name metal3 [expr {$x - 0.25}] [expr {$y2 - 1.0}] [expr {$x + 0.25}] $y2
 }
 
-# Draw the blocks
+# Read a drawn block's height from its outline
+proc height {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    return [expr {round(($y2 - $y1) * [cif scale out] * 1000) / 1000.0}]
+}
+
+# Draw the blocks and stack their heights
 draw_kaycol_bias
 draw_kaycol_ota
 draw_kaycol_trimdac
+set y_dac 0.0
+set y_ota [expr {$y_dac + [height kaycol_trimdac] + $gap}]
+set y_bias [expr {$y_ota + [height kaycol_ota] + $gap}]
+set core_h [expr {$y_bias + [height kaycol_bias]}]
 
 # Stack them
 load kaycol_core
@@ -69,13 +74,13 @@ tag VDD metal2 0.0 0.0 1.2 $core_h
 tag VSS metal2 [expr {$strip_w - 1.2}] 0.0 $strip_w $core_h
 
 # Join the DAC to the op-amp
-set top_dac [expr {$y_dac + $dac_h}]
+set top_dac [expr {$y_ota - $gap}]
 bridge VBP 20.0 $top_dac $y_ota
 bridge TRA 30.0 $top_dac $y_ota
 bridge TRB 34.0 $top_dac $y_ota
 
 # Join the op-amp to the bias
-set top_ota [expr {$y_ota + $ota_h}]
+set top_ota [expr {$y_bias - $gap}]
 bridge VBP 20.0 $top_ota $y_bias
 bridge VBC 24.0 $top_ota $y_bias
 
