@@ -34,13 +34,40 @@ doc/img/kaycol_core_layout.png: build/layout/kaycol_core.gds scripts/layout_png.
 
 # Compile the trim logic for co-simulation
 RTL := rtl/kaycol_sar.sv rtl/kaycol_trimdec.sv rtl/kaycol_trimlogic.sv rtl/kaycol_trimlogic_cosim.sv
+# The kit's functional cell models give the clock gate
+CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 \
+  -l $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+  -l $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
 
 .PHONY: rtl
 rtl: build/rtl/kaycol_trimlogic_cosim.vvp
 
 build/rtl/kaycol_trimlogic_cosim.vvp: $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -o $@ $(CELL_MODELS) $(RTL)
+
+# Take the trim logic through the stock flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RTL := rtl/kaycol_sar.sv rtl/kaycol_trimdec.sv rtl/kaycol_trimlogic.sv
+FLOW_FILES := $(wildcard flow/*)
+FLOW_RESULTS := build/flow/results/sky130hd/kaycol_trimlogic/base
+FLOW_GATES := build/flow/kaycol_trimlogic_gates.spice
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: flow
+flow: $(FLOW_GATES)
+
+# The stock flow tracks neither the RTL nor its configuration, so a change reruns it from synthesis.
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_RTL) $(FLOW_FILES)
+	rm -rf build/flow
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk finish
+	@for file in 6_final.odb 6_final.v 6_final.spef; do \
+	  test -s $(FLOW_RESULTS)/$$file || { echo "flow: no $(FLOW_RESULTS)/$$file"; exit 1; }; done
+
+# Type the routed gates out in SPICE
+$(FLOW_GATES): $(FLOW_RESULTS)/6_final.odb scripts/gates_spice.py benches/models/kaycol_trimlogic_cosim.spice
+	python3 scripts/gates_spice.py --netlist $(FLOW_RESULTS)/6_final.v --spef $(FLOW_RESULTS)/6_final.spef \
+	  --library $(CELL_SPICE) --match benches/models/kaycol_trimlogic_cosim.spice --output $@
 
 # Main job and checks
 CONFIGS := $(wildcard signoff/kaycol*.toml)
@@ -49,7 +76,7 @@ PYTEST ?= python3 -m pytest
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: build channel test signoff unit clean
-build: xschem rtl layout
+build: xschem rtl layout flow
 
 # Read out one row with calibration at the typical corner
 channel: build
@@ -69,7 +96,7 @@ test: signoff
 clean:
 	rm -rf build
 
-# Datasheet and its curves from the last sign-off run
+# Make the datasheet's Python
 VENV := build/venv
 $(VENV)/bin/python:
 	python3 -m venv --system-site-packages $(VENV)
@@ -80,10 +107,12 @@ mismatch: build
 	signoff sim signoff/kaycol.toml trim --corner ss,ff --samples 100 --out build/mismatch
 	cat build/mismatch/spec/table.md
 
+# Write the datasheet from the last sign-off run
+# DATASHEET_FLAGS points it at a recorded run instead (--spec, --crossings, --core, --model, --commit).
 .PHONY: datasheet
-datasheet: $(VENV)/bin/python doc/img/kaycol_core_layout.png
+datasheet: $(VENV)/bin/python
 	$(VENV)/bin/pip install -q matplotlib
-	$(VENV)/bin/python scripts/datasheet.py
+	PYTHON_EXE=$(PYTHON_EXE) $(VENV)/bin/python scripts/datasheet.py $(DATASHEET_FLAGS)
 
 # Rewrite the trim DAC's regular array from its writer
 PYTHON ?= python3

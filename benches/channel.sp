@@ -1,7 +1,7 @@
 * KAYCOL channel readout with calibration
 .include ../spice/kaycol_channel.spice
 .include models/kaycol_photodiode.spice
-.include models/kaycol_trimlogic_cosim.spice
+.include ../build/flow/kaycol_trimlogic_gates.spice
 .include include/refs.inc
 .include include/row.inc
 .include include/calclock.inc
@@ -33,10 +33,11 @@ rrstn rstn_src rstn 1k
 vstart start_src 0 pwl(0 0 18u 0 18.005u {vdd})
 rstart start_src start 1k
 
-* Whole channel and its trim logic
+* Whole channel and the routed trim logic on its own supply source
 xch vdd vddpix 0 pd tx rstb sel pix col vcm vref scol scolb srst cal clk
 + s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q out kaycol_channel
-xlogic clk rstn start q s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 cal done vdd 0 kaycol_trimlogic_cosim
+vlogic vdd vddlogic 0
+xlogic clk rstn start q s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 cal done vddlogic 0 kaycol_trimlogic_gates
 
 .control
 set num_threads = 1
@@ -87,9 +88,12 @@ let tp1 = t0 + 0.05u
 let tp2 = t0 + 4.95u
 let pcore = -v(vdd) * i(vdd)
 let ppix = -v(vddpix) * i(vddpix)
+let plogic = v(vddlogic) * i(vlogic)
 meas tran power_core avg pcore from = $&tp1 to = $&tp2
 meas tran power_pixel avg ppix from = $&tp1 to = $&tp2
+meas tran power_logic avg plogic from = $&tp1 to = $&tp2
 let power_uw = 1e6 * (power_core + power_pixel)
+let logic_power_uw = 1e6 * power_logic
 
 * Keep the row for the datasheet
 let row_out = v(out)
@@ -101,5 +105,6 @@ print vos_trimmed_mv
 print column_step_mv
 print gain
 print power_uw
+print logic_power_uw
 .endc
 .end

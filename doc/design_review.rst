@@ -170,13 +170,16 @@ run that now covers it.
      - The model's gain used the small-signal gain at the final OUT, about 9 mV off the
        transistors at ss.
      - serious
-     - The model solves the charge balance with the op-amp's large-signal DC transfer.
-     - pending with the model (model, model_bench).
+     - The model solves the charge balance with the op-amp's large-signal DC transfer, taken
+       from a DC run of the extracted core at each corner.
+     - model bench at every corner: model_agreement and the project's model_gain row.
    * - F3
      - The model had no calibration mode, so a search around it would end at k = 31.
      - serious
-     - The model gets a calibration mode from the same block runs.
-     - pending with the model and the logic bench (sar_tb).
+     - The model gets a calibration mode from the same block runs: the offset at every code,
+       the half-step shift under CAL, the trial's time constant and the latch's sign.
+     - sar_tb at tt: the search around the model over 379 offsets, each found code against the
+       nearest code.
    * - F4
      - Rz times gm7 from device probes would void the loop bench on the extracted core.
      - serious

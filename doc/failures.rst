@@ -103,6 +103,20 @@ Latch and logic
 - The d_cosim vectors were first listed least significant bit first, which put the clock on cmp.
   The first node of a d_cosim list is the most significant bit.
 
+Model and flow
+--------------
+
+- The first model read its parameter file with a case statement on a string variable, which
+  Icarus 13 cannot compare. Every key fell through, and the model stopped on incomplete
+  parameters. The key is now read into a bit vector. The reader also counted lines, not codes,
+  so a repeated code went unnoticed. It now requires each code once, a rising DC transfer and a
+  code of the DC run within range.
+- The model's parameter runs first reused the loop bench for the trial's time constant. That
+  bench probes nets inside the core, which the extracted netlist renames, and ngspice stopped on
+  an invalid vector. The model now runs its own calibration-trial deck with probes on ports only.
+- The model's DC transfer in 5 mV steps took 2 minutes a corner on the extracted core. At 20 mV
+  steps it takes 40 s, and the linear look-up moves OUT by under 5 uV.
+
 Benches
 -------
 

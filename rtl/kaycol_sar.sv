@@ -14,11 +14,24 @@ module kaycol_sar (
   logic [5:0] trial;
   logic       start_last;
   logic       begin_search;
+  logic       clock_enable;
+  logic       gated_clk;
+
+  // Gate the clock outside a search
+  // Rows strobe CLK at 10 MHz, and the idle registers would draw about 7 uW.
+  // A change on START enables the clock too, so start_last follows it.
+  assign clock_enable = cal || (start != start_last);
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .GCLK (gated_clk),
+    .GATE (clock_enable),
+    .CLK  (clk)
+  );
 
   // Start on a rising START seen at the falling clock edge
   assign begin_search = start && !start_last && !cal;
 
-  always_ff @(negedge clk or negedge rst_n) begin
+  always_ff @(negedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       level      <= 6'b100000;
       trial      <= 6'b000000;

@@ -63,8 +63,10 @@ def device_shares(values, replaced=()):
     A replaced device may read negative or nan, which is why it is replaced; any other may not.
     """
     names = [name[len("onoise_total"):].lstrip("._") for name in values if name.startswith("onoise_total") and name != "onoise_total"]
+
     # Drop components (id, 1overf, thermal) of a device named too
-    devices = [name for name in names if not any(name != other and name.startswith((other + ".", other + "_")) for other in names)]
+    known = set(names)
+    devices = [name for name in names if not any(name[i] in "._" and name[:i] in known for i in range(1, len(name)))]
     shares = {}
     for device in devices:
         value = values.get(f"onoise_total.{device}", values.get(f"onoise_total_{device}"))
@@ -157,7 +159,7 @@ def pair(text, kinds):
         raise argparse.ArgumentTypeError(f"cannot read '{text}'") from None
 
 
-def main(argv=None):
+def arguments():
     parser = argparse.ArgumentParser(description="Column-referred read-noise estimate from ngspice .noise runs")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="folder the deck wrote into")
     parser.add_argument("--temp", type=float, default=None, help="temperature in C (default: SIGNOFF_TEMP)")
@@ -172,7 +174,11 @@ def main(argv=None):
                         help="LOW:HIGH:PER_DECADE, noise runs in bands, files PHASE.noise.N")
     parser.add_argument("--cds", type=float, help="seconds between the two samples, to weight the bands")
     parser.add_argument("--figure", default="read_noise_uv")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    args = arguments().parse_args(argv)
     temp = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
     try:
         if temp is None:

@@ -40,6 +40,12 @@ def test_shares_add_in_power(tmp_path, capsys):
     assert figure(capsys) == pytest.approx(5.0, abs=0.01)
 
 
+def test_components_dropped_and_like_names_kept():
+    values = {"onoise_total": 5e-6, "onoise_total.m.xa.m1": 3e-6, "onoise_total.m.xa.m1.id": 3e-6,
+              "onoise_total.m.xa.m10": 4e-6, "onoise_total.m.xa.m10_thermal": 4e-6}
+    assert noise_post.device_shares(values) == {"m.xa.m1": 3e-6, "m.xa.m10": 4e-6}
+
+
 def test_divisor_refers_to_column(tmp_path, capsys):
     write_run(tmp_path, "amp", {"m.xa.m1": 8e-6})
     assert run(tmp_path, "--phase", "amp:4") == 0

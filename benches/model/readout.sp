@@ -1,0 +1,50 @@
+* KAYCOL transistor readout at three column steps
+.include ../include/code.inc
+.include ../include/refs.inc
+.param vcolumn = {vddpix - 1.6}
+.param period = 6u
+
+* Supplies and bias copy into the column sink
+vdd vdd 0 {vdd}
+vddpix vddpix 0 {vddpix}
+xload colsink ibcol 0 kaycol_colload
+vsink colsink 0 {vcolumn}
+
+* Column steps of 0.05, 0.15 and 0.25 V, one a readout
+vpix pix_src 0 pwl(0 {vcolumn}
++ {1.6u} {vcolumn} {1.62u} {vcolumn - 0.05} {period} {vcolumn - 0.05} {period + 20n} {vcolumn}
++ {period + 1.6u} {vcolumn} {period + 1.62u} {vcolumn - 0.15} {2 * period} {vcolumn - 0.15} {2 * period + 20n} {vcolumn}
++ {2 * period + 1.6u} {vcolumn} {2 * period + 1.62u} {vcolumn - 0.25})
+rpix pix_src pix 1
+
+* Reset closes at each readout's start and opens at 1.55 us
+vsrst srst_src 0 pwl(0 {vdd} 1.55u {vdd} 1.552u 0
++ {period} 0 {period + 2n} {vdd} {period + 1.55u} {vdd} {period + 1.552u} 0
++ {2 * period} 0 {2 * period + 2n} {vdd} {2 * period + 1.55u} {vdd} {2 * period + 1.552u} 0)
+rsrst srst_src srst 200
+vscol scol 0 {vddpix}
+vscolb scolb 0 0
+
+* Sampler and core
+xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal kaycol_sampler
+xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
+
+.control
+set num_threads = 1
+tran 2n 18u 0 10n
+let p = 6u
+
+* Settled OUT and the column levels of each readout
+let n = 0
+foreach step 50 150 250
+  let tr1 = n * p + 1.45u
+  let tr2 = n * p + 1.54u
+  let ts1 = n * p + 5.4u
+  let ts2 = n * p + 5.9u
+  meas tran col_reset_$step avg v(col) from = $&tr1 to = $&tr2
+  meas tran col_signal_$step avg v(col) from = $&ts1 to = $&ts2
+  meas tran out_$step avg v(out) from = $&ts1 to = $&ts2
+  let n = n + 1
+end
+.endc
+.end

@@ -92,7 +92,9 @@ The 100-sample mismatch runs of the trim bench at ss and ff, outside CI, are rec
 
 A rising START, sampled on a falling clock edge, raises CAL and starts a search at code 0. The
 search keeps each trial bit that leaves Q at 0 and ends after 7 falling edges (3.5 ms at 2 kHz),
-when CAL falls and DONE rises. Keep Scol and Srst open while CAL is high. The code then holds
+when CAL falls and DONE rises. Keep Scol and Srst open while CAL is high. The logic's clock is
+gated off outside a search, so raise START while CLK is low: a START that rises while CLK is high
+is seen one falling edge later. The code then holds
 until the next START or reset. The trim step follows nkT/q while the pair's offset does not, so
 you must calibrate again (a new rising START) after the die temperature has moved by 3 C since the
 last calibration.
@@ -133,8 +135,10 @@ Install what the checks need, build everything from source, sign off every confi
 |---|---|
 | `make xschem` | netlists the leaf cells into `build/xschem/` |
 | `make layout` | draws the core with `layout/kaycol_core.tcl` in batch Magic into `build/layout/kaycol_core.gds` |
+| `make rtl` | compiles the trim logic with the kit's cell models for co-simulation |
+| `make flow` | takes the trim logic through the stock OpenROAD flow on sky130hd into `build/flow/`, and types the routed gates out as a SPICE subcircuit of the kit's standard cells |
 | `make mismatch` | runs the trim bench over 100 mismatch samples at ss and ff (about 8 minutes on 8 cores) |
-| `make datasheet` | writes `doc/datasheet.rst`, its curves and the layout picture from the last sign-off runs |
+| `make datasheet` | writes `doc/datasheet.rst`, its curves and the layout picture from the last sign-off runs, or from the recorded runs that `DATASHEET_FLAGS` names |
 | `make schematics` | rewrites the trim DAC's regular array from `xschem/gen_trimdac.py` |
 
 | Path | Contents |
@@ -143,8 +147,11 @@ Install what the checks need, build everything from source, sign off every confi
 | `layout/` | the core's Magic script (`kaycol_core.tcl`, run by `make layout`) and the three block scripts that it sources |
 | `spice/` | hand-written levels `kaycol_core` and `kaycol_channel` |
 | `rtl/` | trim search, decoder and the co-simulation wrapper |
-| `benches/` | ngspice decks of every row, with shared stimulus in `benches/include/` |
-| `scripts/` | read-noise estimate, datasheet and layout picture writers |
+| `model/` | real-number model of the channel in SystemVerilog |
+| `tb/` | Icarus benches: the trim logic around the model, and the model's readout |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the trim logic |
+| `benches/` | ngspice decks of every row, with shared stimulus in `benches/include/` and the model's block runs in `benches/model/` |
+| `scripts/` | model and logic benches, flow timing and gate netlist writer, read-noise estimate, datasheet and layout picture writers |
 | `signoff/` | configurations (channel, crossings, core layout), locked rows, shared cells and benches, and the open list |
 | `doc/` | datasheet, design review, design failures and long runs |
 | `tests/` | unit tests, planted faults and test cases |
