@@ -27,8 +27,8 @@ run that now covers it.
      - loop bench finds the input that puts OUT at VREF in the calibration set-up and prints the
        open-loop time constant there, the trial's ratio to it and the decision error it leaves;
        the row calibration_decision holds that error to 50 uV (15.8 uV at ss, a ratio of 1.7);
-       trim bench at ss and ff over 20 samples; channel bench at every corner.
-       The logic bench's check of one decision a clock is pending with that bench.
+       trim bench at ss and ff over 20 samples; channel bench at every corner; sar_tb checks
+       one decision a clock.
    * - R2
      - A body-affected nfet_01v8 replica stacked on Vgs7 needs about 1.67 V at ss, 1.62 V and
        -40 C, so the PMOS that feeds it leaves saturation and the nulling resistance stops
@@ -51,8 +51,8 @@ run that now covers it.
      - serious
      - Calibration unit switched in by CAL centres the residual within half a step. The upper
        three bits are thermometer segments.
-     - trim bench at ss and ff, 20 samples; dac bench step_mv at every corner. The logic
-       bench's decoder check is pending with that bench.
+     - trim bench at ss and ff, 20 samples; dac bench step_mv at every corner; sar_tb checks
+       the decoder at all 64 codes.
    * - R5
      - SEL and the nfet of Scol are fully-on nfet_g5v0d10v5 in the amplify phase, and the
        kit gives such a device negative or nan thermal noise, so .noise reads low.
@@ -73,7 +73,8 @@ run that now covers it.
        cycles, and 40 trim runs plus 40 gain runs overrun the CI time.
      - serious (CI time)
      - The latch is strobed once a trial in calibration, so ngspice takes long steps.
-     - One trim run at ss is timed, and the CI run time is reported with each landing.
+     - One trim run at ss is timed, and the CI run time is reported with each landing (17.4
+       minutes on 8 cores on commit 37c51dc, with the gates in the channel bench).
    * - R8
      - With the input pair in weak inversion SR/wu = 2nkT/q, so a 15 MHz unity-gain frequency
        gives only 4.9 V/us at -40 C and the settling share grows.
@@ -90,9 +91,9 @@ run that now covers it.
    * - R10
      - The co-simulated logic draws no supply current, so power_uw leaves it out.
      - minor
-     - Listed as open until the channel bench runs the synthesised netlist on the kit's
-       standard-cell models.
-     - channel bench power_uw, with the open item power_logic.
+     - The channel bench runs the routed netlist on the kit's standard cells, from its own
+       supply source.
+     - channel bench power_uw at tt (160.4 uW, of which the logic draws 0.141 uW).
    * - S1
      - One power-up trim does not hold 1 mV over temperature. The step follows nkT/q while the
        pair's offset does not, so a 6 mV offset trimmed at -40 C is left 3.2 mV off at 85 C.
@@ -102,8 +103,7 @@ run that now covers it.
        after a 3 C change in die temperature. That bound is the 0.2 mV left in the offset
        budget, divided by the largest correction (16 mV, the trim range at -40 C) and scaled by
        the coldest absolute temperature (233 K).
-     - The fresh search is in the logic now. The logic bench's second-START test is pending
-       with that bench (sar_tb).
+     - sar_tb checks that a second START after DONE runs a fresh search from k = 0.
    * - S2
      - The noise estimate covered only the amplify phase. The op-amp and column noise sampled
        on Cs when Srst opens stay in the output, about 3.2 times the op-amp's amplify-phase
@@ -164,15 +164,19 @@ run that now covers it.
    * - F1
      - The channel bench was to run the flow's gate netlist, which no build step would make.
      - serious
-     - The flow becomes a build step that writes the gate netlist and its SPICE form.
-     - pending with the logic's flow (sar_flow, power_logic).
+     - The flow becomes a build step (make flow, in CI before signoff run) that writes the
+       routed design, the gate netlist and its SPICE form. sar_flow fails on a missing report or
+       one older than the RTL or the flow's files.
+     - channel bench at every corner and crossing with the gates; one channel run at ss took
+       4.5 minutes against 1 minute co-simulated, and CI took 17.4 minutes on commit 37c51dc.
    * - F2
      - The model's gain used the small-signal gain at the final OUT, about 9 mV off the
        transistors at ss.
      - serious
      - The model solves the charge balance with the op-amp's large-signal DC transfer, taken
        from a DC run of the extracted core at each corner.
-     - model bench at every corner: model_agreement and the project's model_gain row.
+     - model bench at every corner: agreement 0.08, 0.017 and 0.21 mV at tt, ss and ff, and
+       the project's model_gain row.
    * - F3
      - The model had no calibration mode, so a search around it would end at k = 31.
      - serious
@@ -190,5 +194,6 @@ run that now covers it.
    * - F5
      - The trim logic's 10 MHz clock through every row would draw about 7 uW.
      - minor
-     - Gate the logic's clock.
-     - pending with the logic's gate netlist (power_logic).
+     - The kit's clock gate passes CLK only while CAL is high or START has changed.
+     - channel bench at tt: the logic draws 0.141 uW of the 160.4 uW, from its own supply
+       source (the project's logic_power row, at most 5 uW).

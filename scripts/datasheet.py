@@ -710,8 +710,10 @@ def write(output, images, run, signoff, model=None):
     figure_lines(lines, images["dac"], f"Trim DAC transfer at tt, ss and ff. Run of {run}, {core}.")
 
     heading(lines, "Row readout")
-    figure_lines(lines, images["row"], f"One row after calibration at tt. Run of {run}, {front}, and the co-simulated "
-                 "trim logic.")
+    lines += ["The channel bench runs the routed trim logic as the kit's standard cells, on their own supply",
+              "source, through calibration and the row.", ""]
+    figure_lines(lines, images["row"], f"One row after calibration at tt. Run of {run}, {front}, and the routed "
+                 "trim logic on the kit's standard cells.")
 
     heading(lines, "Read noise by device")
     noise = signoff["noise"]

@@ -26,17 +26,19 @@ with its inputs shorted and a StrongARM latch reads the sign of its output.
 
 ## Results
 
-Every figure below comes from the runs of `signoff run` on commit 779fdbc (2026-12-25), made by
-`bash .ci/run` on a clean clone. Every row simulates the core (op-amp, bias and trim DAC) extracted
-from its layout, capacitance only, with the schematic pixel, column load, sampler and latch around
-it. The schematics carry junction areas and estimated wire loads. Offsets come from 20 fixed-seed
-mismatch samples at ss and ff, given as least to greatest. `doc/datasheet.rst` has the same runs in
-full, with their curves.
+Every figure below comes from the runs of `signoff run` on commit 37c51dc (2026-12-25), made by
+`bash .ci/run` on a clean clone in 17.4 minutes on 8 cores. All three configurations end in
+`SIGNOFF PASS`, and all four planted faults are caught. Every row simulates the core (op-amp, bias
+and trim DAC) extracted from its layout, capacitance only, with the schematic pixel, column load,
+sampler and latch around it. The schematics carry junction areas and estimated wire loads. The
+channel bench runs the routed trim logic as the kit's standard cells with its routed wire
+capacitance. Offsets come from 20 fixed-seed mismatch samples at ss and ff, given as least to
+greatest. `doc/datasheet.rst` has the same runs in full, with their curves.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Whole-channel CDS gain, with calibration | 3.96 to 4.04 | 3.991 | 3.991 | 3.991 |
-| Channel power, latch at 10 MHz (uW) | at most 470 | 160.2 | | |
+| Channel power, latch at 10 MHz, trim logic included (uW) | at most 470 | 160.4 | | |
 | Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 0.944 | 1.051 | 0.851 |
 | Phase margin, gain-4 loop, 2 pF (deg) | at least 55 | 106.7 | 112.7 | 104.7 |
 | Phase margin, unity-feedback reset phase, 2 pF (deg) | at least 45 | 67.3 | 76.0 | 61.0 |
@@ -48,14 +50,22 @@ full, with their curves.
 | Trim DAC range, each polarity (mV) | at least 12 | 19.93 | 15.96 | 22.73 |
 | Largest trim DAC step (mV) | at most 1 | 0.646 | 0.519 | 0.735 |
 | Bias within 2% after a 10 us supply ramp (us) | at most 5 | 0 | 0 | 0 |
+| Model against transistors, settled OUT (mV) | at most 2 | 0.080 | 0.017 | 0.206 |
+| Model INL over a 0.8 V span (%, stretch) | at most 0.05 | 0.0035 | 0.0021 | 0.0053 |
 | Gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00031 | 0.00031 |
+| Trim logic bench failures, and unknown outputs after reset | 0 | 0 and 0 | | |
+| Trim logic setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 21.65 and 0.20 | | |
+| Trim logic routing violations | 0 | 0 | | |
+| Model CDS gain at the 0.25 V step | 3.96 to 4.04 | 3.993 | 3.993 | 3.991 |
+| Trim logic power through a row, clock gated (uW) | at most 5 | 0.141 | | |
 | Trim DAC range, at least 5 sigma of the offset (mV) | at least 15 | 19.93 | 15.96 | 22.73 |
 | Decision error of a 250 us calibration trial (uV) | at most 50 | 6.7 | 15.8 | 1.6 |
 
-The last two rows are the project's own. A bias time of 0 means that the bias current is already
-within 2% of its final value when the ramp ends. The power leaves out the trim logic, which draws
-no current while it is co-simulated. The model and the logic's own bench and flow are not built
-yet, so their rows are open, and `signoff/pending` lists them with every other open item.
+The last four rows are the project's own. The logic rows are judged once: the bench runs in Icarus
+around the model with its tt parameters, and the flow times its own slow and fast corners. A bias
+time of 0 means that the bias current is already within 2% of its final value when the ramp ends.
+The trim logic draws 0.141 uW of the 160.4 uW, because its clock is gated off outside a search.
+`signoff/pending` is empty.
 
 The five crossings of the specification's ranges (`signoff/kaycol_crossings.toml`) hold the short
 rows at the same limits. Their worst figures are below; every row is met.
@@ -115,10 +125,60 @@ VCM + 4 (Vreset - Vsignal).
 | Column wire (bench model) | 2 kOhm, 2 pF |
 | Load on OUT | 2 pF |
 
+## Model
+
+`model/kaycol_model.sv` is a real-number model of the channel from the column to OUT. In the
+amplify phase it solves the charge balance on INN with the op-amp's large-signal DC transfer
+Vin(OUT), so that its gain is the chord gain from the reset level:
+
+    OUT - OUT0 = (Cs/Cf) (Vreset - Vsignal) - (1 + (Cs + Cin)/Cf) (Vin(OUT) - Vin(OUT0))
+
+OUT0 is the unity-feedback level at the code in use. With CAL high the model runs open loop with
+INN at VCM: OUT moves toward the level that the offset at the code, less the half-step shift,
+sets on the same transfer, with the calibration trial's time constant, and Q is the sign of OUT
+against VREF at each rising strobe.
+
+The model takes its parameters from block runs at each corner (`benches/model/` and the dac bench),
+through `scripts/model_params.py`:
+
+| Parameter | Block run |
+|---|---|
+| Vin(OUT) | DC sweep of the core with INP at VCM and OUT shifted onto INN, 20 mV steps |
+| Offset at each code, and the half-step shift under CAL | dac bench, and the core as a follower with CAL high |
+| Cs, Cf, Cin | AC charge into INN of the sampler and core in the amplify phase |
+| Trial time constant | open-loop pole of the sampler and core with OUT at VREF |
+
+The model bench (`scripts/model_bench.py`) compares the model with a transistor readout of the
+sampler and core at column steps of 0.05, 0.15 and 0.25 V. The difference is nearly the same at
+every step (0.08 mV at tt, 0.21 mV at ff), which points to the reset level OUT0, where the model
+has no term for the charge that Srst injects as it opens.
+
+## Trim logic
+
+`rtl/kaycol_trimlogic.sv` holds the search (`kaycol_sar`) and the decoder (`kaycol_trimdec`). The
+search's 15 registers clock on the falling edge of a gated clock. The kit's clock gate
+(sky130_fd_sc_hd__dlclkp_1) passes CLK only while CAL is high or START has changed since the last
+edge, so the logic draws 0.141 uW through a row at 10 MHz.
+
+`tb/kaycol_trimlogic_tb.sv` runs the logic around the model in calibration mode with its tt
+parameters. It searches 379 offsets across and beyond the trim range, among them offsets just
+either side of each of the 63 decision boundaries, and checks the code found against the model's
+own decisions and against the nearest code (either neighbour within 0.25 mV of the midpoint). It
+also checks one decision a clock, CAL and DONE, the decoder at all 64 codes, a second START after
+DONE and a reset in the middle of a search. Its reset test fails on any unknown or floating output
+after reset.
+
+`make flow` takes the logic through the stock OpenROAD flow on sky130hd (`flow/config.mk`), with a
+10 MHz clock and a 5% derate, repaired at the slow and fast corners. The result is 92 cells on a
+50 um square. `scripts/gates_spice.py` types the routed netlist out as a subcircuit of the kit's
+standard cells with each net's routed capacitance, which the channel bench runs from its own
+supply source. The trim bench's mismatch runs keep the logic co-simulated in Icarus.
+
 ## Building and testing
 
 The project needs the sky130A kit under `PDK_ROOT`, ngspice with d_cosim and Icarus Verilog,
-xschem, Magic, Netgen, KLayout, Yosys and `signoff`, the project's sign-off tool. Only a last line
+xschem, Magic, Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`,
+and `signoff`, the project's sign-off tool. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is
 on the open list in `signoff/pending`.
 
