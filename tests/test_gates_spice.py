@@ -11,7 +11,7 @@ import gates_spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 NETLIST = CASES / "gates_small.v"
-SPEF = CASES / "gates_small.spef"
+SPEF = CASES / "gates_small_spef.txt"
 COSIM = ROOT / "benches" / "models" / "kaycol_trimlogic_cosim.spice"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 

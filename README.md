@@ -150,7 +150,7 @@ through `scripts/model_params.py`:
 
 The model bench (`scripts/model_bench.py`) compares the model with a transistor readout of the
 sampler and core at column steps of 0.05, 0.15 and 0.25 V. The difference is nearly the same at
-every step (0.08 mV at tt, 0.21 mV at ff), which points to the reset level OUT0, where the model
+every step (0.08 mV at tt and 0.21 mV at ff in the run on 37c51dc), which points to the reset level OUT0, where the model
 has no term for the charge that Srst injects as it opens.
 
 ## Trim logic
@@ -158,7 +158,7 @@ has no term for the charge that Srst injects as it opens.
 `rtl/kaycol_trimlogic.sv` holds the search (`kaycol_sar`) and the decoder (`kaycol_trimdec`). The
 search's 15 registers clock on the falling edge of a gated clock. The kit's clock gate
 (sky130_fd_sc_hd__dlclkp_1) passes CLK only while CAL is high or START has changed since the last
-edge, so the logic draws 0.141 uW through a row at 10 MHz.
+edge, so the logic draws 0.141 uW through a row at 10 MHz in the run on 37c51dc.
 
 `tb/kaycol_trimlogic_tb.sv` runs the logic around the model in calibration mode with its tt
 parameters. It searches 379 offsets across and beyond the trim range, among them offsets just
@@ -169,8 +169,8 @@ DONE and a reset in the middle of a search. Its reset test fails on any unknown 
 after reset.
 
 `make flow` takes the logic through the stock OpenROAD flow on sky130hd (`flow/config.mk`), with a
-10 MHz clock and a 5% derate, repaired at the slow and fast corners. The result is 92 cells on a
-50 um square. `scripts/gates_spice.py` types the routed netlist out as a subcircuit of the kit's
+10 MHz clock and a 5% derate, repaired at the slow and fast corners. In the run on 37c51dc the
+result is 92 cells on a 50 um square. `scripts/gates_spice.py` types the routed netlist out as a subcircuit of the kit's
 standard cells with each net's routed capacitance, which the channel bench runs from its own
 supply source. The trim bench's mismatch runs keep the logic co-simulated in Icarus.
 
