@@ -3,6 +3,7 @@
 .include models/kaycol_photodiode.spice
 .include ../build/flow/kaycol_trimlogic_gates.spice
 .include include/refs.inc
+.include include/gain.inc
 .include include/row.inc
 .include include/calclock.inc
 .param tramp = 10u
@@ -13,6 +14,7 @@
 .csparam trowc = {trow}
 .csparam tend = {trow + 5u}
 .csparam vddc = {vdd}
+.csparam vstepnomc = {vstepnom}
 
 * Supplies ramp from zero, so the bias starts as at power-up
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -35,7 +37,7 @@ rstart start_src start 1k
 
 * Whole channel and the routed trim logic on its own supply source
 xch vdd vddpix 0 pd tx rstb sel pix col vcm vref scol scolb srst cal clk
-+ s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q out kaycol_channel
++ s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q out gain kaycol_channel
 vlogic vdd vddlogic 0
 xlogic clk rstn start q s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 cal done vddlogic 0 kaycol_trimlogic_gates
 
@@ -82,6 +84,20 @@ meas tran out_after avg v(out) from = $&ta1 to = $&ta2
 meas tran col_after avg v(col) from = $&ta1 to = $&ta2
 let column_step_mv = 1e3 * (col_before - col_after)
 let gain = (out_after - out_before) / (col_before - col_after)
+
+* Refuse a row whose photodiode clipped or whose step fell short
+let tpd = t0 + 0.45u
+meas tran pd_min_v min v(pd) from = $&tpd to = $&ta2
+let step_floor_mv = 0.95e3 * vstepnomc
+print pd_min_v column_step_mv
+if pd_min_v < 0
+  echo "pixel: the photodiode went below 0 V"
+  quit 1
+end
+if column_step_mv < step_floor_mv
+  echo "pixel: the column step is more than 5% short of its nominal size"
+  quit 1
+end
 
 * Power of both supplies through the row, latch strobed at 10 MHz
 let tp1 = t0 + 0.05u

@@ -2,10 +2,12 @@
 .include include/code.inc
 .include include/refs.inc
 .include include/rowclock.inc
+.include include/gain.inc
 .param trow = 0
 .param tstep = 1.6u
 .param vcolumn = {vddpix - 1.6}
-.param vstep = 0.2
+* Step at 80% of the span: 0.2 V at a gain of 4, 0.64 V at a gain of 1
+.param vstep = {gainsel > 0.5 ? 0.64 : 0.2}
 
 * Supplies
 vdd vdd 0 {vdd}
@@ -22,7 +24,7 @@ vscol scol 0 {vddpix}
 vscolb scolb 0 0
 
 * Sampler, core and latch
-xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal kaycol_sampler
+xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
 xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
 xlatch vdd 0 clk out vref q qb kaycol_latch
 xload colsink ibcol 0 kaycol_colload

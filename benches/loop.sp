@@ -1,7 +1,10 @@
 * KAYCOL loop gain at the core output
 .include include/code.inc
 .include include/refs.inc
+.include include/gain.inc
 .param vcolumn = {vddpix - 1.6}
+.param vshift = 0
+.csparam vshiftc = {vshift}
 
 * One calibration trial, half the 2 kHz clock period
 .csparam ttrial = 250u
@@ -17,15 +20,17 @@ vclk clk 0 0
 
 * Sampler, core and latch with the loop broken at OUT
 vtrial inp vcm dc 0 ac 0
-xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal kaycol_sampler
+xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
 xcore vdd 0 inp inn outc cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
 xlatch vdd 0 clk out vref q qb kaycol_latch
 xload colsink ibcol 0 kaycol_colload
 vsink colsink 0 {vcolumn}
 
 * Close OUT to INN at DC only, opened for the calibration trial
+* vshift moves OUT above INN in the amplify phase, to take the margin across the output span.
 ldc out ldcn 1g
-rldc ldcn inn 1
+vshift ldcn ldcm dc 0
+rldc ldcm inn 1
 
 * Hold OUT at AC ground for the tracking figures
 chold out 0 1e-18
@@ -51,11 +56,12 @@ let out_reset[0] = v(out)
 let vos_mv = 1e3 * (v(out) - v(vcm))
 print vos_mv
 alter vsrst dc = 0
+alter vshift dc = $&vshiftc
 op
 let out_amp[0] = v(out)
 let out_op_mv = 1e3 * (out_amp - v(vcm))
 print out_op_mv
-if abs(out_amp - out_reset) > 10m
+if abs(out_amp - out_reset - vshiftc) > 10m
   echo "operating point: OUT is not at VCM plus the offset, so the amplifier is not biased"
   quit 1
 end
@@ -86,6 +92,7 @@ print pm_deg
 
 * Reset phase: unity feedback through Srst
 alter iprobe acmag = 0
+alter vshift dc = 0
 alter vsrst dc = $&vddc
 op
 

@@ -2,6 +2,7 @@
 .include models/kaycol_photodiode.spice
 .include include/code.inc
 .include include/refs.inc
+.include include/gain.inc
 .options sparse
 .param vcolumn = {vddpix - 1.6}
 
@@ -20,7 +21,7 @@ vclk clk 0 0
 xpix vddpix 0 pd tx rstb sel pix kaycol_pixel
 xpd pd 0 kaycol_photodiode
 xload col ibcol 0 kaycol_colload
-xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal kaycol_sampler
+xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
 xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
 xlatch vdd 0 clk out vref q qb kaycol_latch
 

@@ -2,6 +2,7 @@
 .include include/code.inc
 .include include/calclock.inc
 .include models/kaycol_trimlogic_cosim.spice
+.include include/gain.inc
 .param tcal0 = 25u
 .param tsettle = {tcal0 + 6 * tclk + 5u}
 .param tforce = {tsettle + 40u}
@@ -39,7 +40,7 @@ rstart start_src start 1k
 rclk clkcal clk 200
 
 * Sampler, core, latch and the search
-xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal kaycol_sampler
+xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
 xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
 xlatch vdd 0 clk out vref q qb kaycol_latch
 xsink colsink ibcol 0 kaycol_colload

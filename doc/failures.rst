@@ -92,6 +92,33 @@ Front end
 - Srst alone injected -0.68 mV at OUT, and with a full-size dummy +0.71 mV. A 0.84 um switch
   with a 0.42 um dummy gives 0.05 mV at tt.
 
+Second gain setting
+-------------------
+
+- The first gain switches at OUT were a transmission gate of standard devices (nfet_01v8 W = 4,
+  pfet_01v8 W = 12). At ss, 1.62 V and -40 C both devices turn off near OUT = 0.9 V, where the
+  gate measured 184 kOhm against 0.32 kOhm at VCM. With OUT held there, the gain-1 loop crossed
+  over at 3.8 MHz instead of 13.8 MHz, because the three units hung from OUT through that
+  resistance, and a row ending there would settle slowly. The loop bench took its margin only
+  at OUT = VCM, so no row saw it. The gate is now nfet_01v8_lvt W = 8 and pfet_01v8_lvt W = 24,
+  L = 0.35, at most 1.2 kOhm over the span at ss and -40 C, and the gain-1 margin is taken at
+  OUT = VCM, VCM + 0.4 V and VCM + 0.8 V.
+- With the 4 um2 bench photodiode and 6.2 fC, the gain-1 column step was 756 mV at ss, 1.62 V,
+  85 C and at ff, 1.62 V, 85 C, more than 5% short of 0.8 V. The new step check also caught the
+  gain-4 row: 1.95 fC gave 236.4 mV at ss, 1.62 V, 85 C. The charges are now 6.3 and 1.98 fC,
+  which give at least 768 and 240 mV at every corner and crossing.
+- The op-amp's slew bench first ran the core as a follower with a 0.8 V step. The PMOS pair's
+  input range ends near 1.0 V at tt and 0.66 V at ss, so OUT went to the rail. The slew rate is
+  now taken through an inverting stage of one unit each way, with both inputs at VCM.
+- The read noise at a gain of 1 misses its stretch limit of 400 uV at tt and ff. The first
+  stage's load devices dominate, at a noise gain of 2 and with 2.5 times the gain-4 loop's
+  bandwidth, and the core is unchanged by this work. At the 0.8 V step the photon shot noise is
+  several millivolts, so the figure is printed as a miss.
+- A code found at 27 C leaves more than 1 mV at -40 C in some of the 20 samples at tt. The trim
+  step follows nkT/q while the pair's offset does not, so the trimmed offset drifts in proportion
+  to the code. The datasheet's recalibration rule is derived from these runs and replaces the
+  3 C rule of the first estimate, which was far too strict.
+
 Latch and logic
 ---------------
 

@@ -8,6 +8,7 @@ module kaycol_model (
   input  logic [7:1] seg,
   input  logic [2:0] bin,
   input  logic       clk,
+  input  logic       gain,
   input  real        vcol,
   input  real        vos_sample,
   output real        out,
@@ -20,8 +21,10 @@ module kaycol_model (
   real vcm;                      // common-mode reference (V)
   real vref;                     // latch reference (V)
   real cs;                       // sampling capacitance (F)
-  real cf;                       // feedback capacitance (F)
-  real cin;                      // op-amp input capacitance at INN (F)
+  real cf;                       // feedback capacitance, GAIN low (F)
+  real cin;                      // op-amp input capacitance at INN, GAIN low (F)
+  real cf1;                      // feedback capacitance, GAIN high (F)
+  real cin1;                     // capacitance at INN, GAIN high (F)
   real half_step;                // offset shift under CAL (V)
   real tau_trial;                // open-loop time constant near VREF (s)
   real vos_code [0:63];          // loop offset at code c = k + 32, CAL low (V)
@@ -58,6 +61,8 @@ module kaycol_model (
         "cs":          scalars += $fscanf(fd, "%f", cs);
         "cf":          scalars += $fscanf(fd, "%f", cf);
         "cin":         scalars += $fscanf(fd, "%f", cin);
+        "cf1":         scalars += $fscanf(fd, "%f", cf1);
+        "cin1":        scalars += $fscanf(fd, "%f", cin1);
         "half_step":   scalars += $fscanf(fd, "%f", half_step);
         "tau_trial":   scalars += $fscanf(fd, "%f", tau_trial);
         "vos_dc_code": void'($fscanf(fd, "%d", vos_dc_code));
@@ -85,7 +90,8 @@ module kaycol_model (
         $fatal(1, "kaycol_model: the DC transfer does not rise at OUT = %f in %s", vin_out[i], path);
     if (vos_dc_code < 0 || vos_dc_code > 63)
       $fatal(1, "kaycol_model: vos_dc_code %0d is out of range in %s", vos_dc_code, path);
-    if (scalars != 7 || vos_seen != '1 || vin_points < 2 || vin_points > TABLE_MAX || cf <= 0.0 || tau_trial <= 0.0)
+    if (scalars != 9 || vos_seen != '1 || vin_points < 2 || vin_points > TABLE_MAX || cf <= 0.0 || cf1 <= 0.0 ||
+        tau_trial <= 0.0)
       $fatal(1, "kaycol_model: incomplete parameters in %s", path);
     loaded = 1'b1;
   end
@@ -131,22 +137,32 @@ module kaycol_model (
     return vos_code[c] + vos_sample - (calibrating ? half_step : 0.0);
   endfunction
 
+  // Gain setting, followed outside the amplify phase and held through it
+  logic setting;
+
   // Charge balance on INN in the amplify phase
   //   OUT - OUT0 = (Cs/Cf)(Vreset - Vsignal) - (1 + (Cs + Cin)/Cf)(Vin(OUT) - Vin(OUT0))
+  //   Cf and Cin are the pair of the gain setting held through the phase.
   function automatic real amplify(input real out0, input real step);
-    real gain;
+    real feedback;
+    real input_load;
+    real cds_gain;
     real noise_gain;
     real low;
     real high;
     real middle;
     real balance;
-    gain = cs / cf;
-    noise_gain = 1.0 + (cs + cin) / cf;
+    if (setting !== 1'b0 && setting !== 1'b1)
+      $fatal(1, "kaycol_model: GAIN is %b in the amplify phase", setting);
+    feedback = setting ? cf1 : cf;
+    input_load = setting ? cin1 : cin;
+    cds_gain = cs / feedback;
+    noise_gain = 1.0 + (cs + input_load) / feedback;
     low = vin_out[0];
     high = vin_out[vin_points - 1];
     for (int n = 0; n < 60; n++) begin
       middle = 0.5 * (low + high);
-      balance = middle - out0 - gain * step + noise_gain * (vin(middle) - vin(out0));
+      balance = middle - out0 - cds_gain * step + noise_gain * (vin(middle) - vin(out0));
       if (balance > 0.0) high = middle;
       else low = middle;
     end
@@ -206,12 +222,13 @@ module kaycol_model (
     out = out0;
   end
 
-  // Follow phase and code changes
-  //   The column's reset level is held as Srst opens.
-  always @(seg or bin or cal or srst or vos_sample or loaded) if (loaded) begin
+  // Follow phase, code and gain changes
+  //   The column's reset level is held as Srst opens, and GAIN as the amplify phase starts.
+  always @(seg or bin or cal or srst or gain or vos_sample or loaded) if (loaded) begin
     out_start = output_now();
     t_start = $realtime * 1e-9;
     if (in_reset && !srst) vreset = vcol;
+    if (in_cal !== 1'b0 || in_reset !== 1'b0) setting = gain;
     in_cal = cal;
     in_reset = srst && !cal;
     if (in_reset) out0 = reset_level(level(seg, bin));

@@ -29,7 +29,17 @@ CROSSING_CONDITIONS = {
 }
 TRACKING = [("gm7_ms", "gm7 (mS)"), ("rz_kohm", "Rz (kOhm)"), ("rz_gm7", "Rz times gm7")]
 STEPS = (50, 150, 250)
-MODEL_FIGURES = [f"out_{kind}_{step}" for step in STEPS for kind in ("model", "transistor")] + ["agree_mv", "gain", "inl_pct"]
+STEPS1 = (200, 500, 800)
+MODEL_FIGURES = ([f"out_{kind}_{step}" for step in STEPS for kind in ("model", "transistor")]
+                 + [f"out_{kind}_g1_{step}" for step in STEPS1 for kind in ("model", "transistor")]
+                 + ["agree_mv", "agree4_mv", "agree1_mv", "gain", "gain1", "inl_pct"])
+OPAMP_ROWS = [("opamp_dc_gain", "DC gain (dB)"), ("opamp_ugf", "Unity-gain frequency (MHz)"),
+              ("opamp_slew", "Slew rate (V/us)")]
+PSRR_ROWS = [("psrr_vdd_10k", "VDD, 10 kHz"), ("psrr_vdd_1meg", "VDD, 1 MHz"),
+             ("psrr_vddpix_10k", "VDDPIX, 10 kHz"), ("psrr_vddpix_1meg", "VDDPIX, 1 MHz")]
+DRIFT_FIGURES = ["code27", "vos27_mv", "vos_cold_mv", "vos_hot_mv", "step27_mv"]
+COLD, HOT, ROOM = -40.0, 85.0, 27.0
+WORST_UNTRIMMED_MV = 15.0
 OFFSET_ROWS = ("offset_trimmed", "offset_untrimmed")
 NOISE_ROWS = 15
 NOISE_BARS = 10
@@ -415,10 +425,39 @@ def read_model(folder):
     inl = 100 * max(abs(value) for _, value in deviation) / width
     if abs(inl - figures["inl_pct"]) > 2e-5:
         raise Bad(f"{folder}: the span gives an INL of {inl:.5f}%, but the bench printed {figures['inl_pct']:g}%")
-    agree = 1e3 * max(abs(figures[f"out_model_{step}"] - figures[f"out_transistor_{step}"]) for step in STEPS)
-    if abs(agree - figures["agree_mv"]) > 2e-3:
-        raise Bad(f"{folder}: the outputs differ by {agree:.4f} mV, but the bench printed {figures['agree_mv']:g} mV")
+    agree4 = 1e3 * max(abs(figures[f"out_model_{step}"] - figures[f"out_transistor_{step}"]) for step in STEPS)
+    agree1 = 1e3 * max(abs(figures[f"out_model_g1_{step}"] - figures[f"out_transistor_g1_{step}"]) for step in STEPS1)
+    for agree, name in ((agree4, "agree4_mv"), (agree1, "agree1_mv"), (max(agree4, agree1), "agree_mv")):
+        if abs(agree - figures[name]) > 2e-3:
+            raise Bad(f"{folder}: the outputs differ by {agree:.4f} mV, but the bench printed {name} = {figures[name]:g}")
     return {"figures": figures, "deviation": deviation}
+
+
+def read_drift(spec):
+    """Each mismatch sample of the drift bench at tt: its code and offsets at 27 C and both ends."""
+    folder = spec / "drift"
+    samples = sorted(folder.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1])) if folder.is_dir() else []
+    if not samples:
+        raise Bad(f"{folder} holds no mismatch sample of the drift bench")
+    return [read_prints(sample / "run.log", DRIFT_FIGURES) for sample in samples]
+
+
+def drift_rule(samples):
+    """Drift rates and the temperature change that keeps a column at 1 mV.
+
+    The trimmed offset drifts as (k + 1/2) times the step's change, because the step follows nkT/q and the
+    pair's offset does not, so the rate is fitted as g (k + 1/2) on each side, through the origin.
+    """
+    fits = {}
+    for end, name in ((COLD, "vos_cold_mv"), (HOT, "vos_hot_mv")):
+        codes = [sample["code27"] + 0.5 for sample in samples]
+        rates = [(sample[name] - sample["vos27_mv"]) / (end - ROOM) for sample in samples]
+        fits[end] = sum(c * r for c, r in zip(codes, rates)) / sum(c * c for c in codes)
+    residual = max(abs(sample["vos27_mv"]) for sample in samples)
+    step = sum(sample["step27_mv"] for sample in samples) / len(samples)
+    code = WORST_UNTRIMMED_MV / step + 0.5
+    allowed = {end: (1.0 - residual) / (abs(g) * code) for end, g in fits.items()}
+    return fits, residual, step, allowed
 
 
 def model_corners(spec):
@@ -642,6 +681,12 @@ def list_table(lines, header, body):
     lines.append("")
 
 
+def corner_table(lines, title, rows, values):
+    """Rows of the run at each main corner, one figure a line."""
+    list_table(lines, [title] + CORNERS, [[label] + [corner_cell(values, name, corner) or "no value"
+                                                     for corner in CORNERS] for name, label in rows])
+
+
 def figure_lines(lines, image, caption):
     lines += [f".. figure:: img/{image}", "", f"   {caption}", ""]
 
@@ -688,6 +733,41 @@ def write(output, images, run, signoff, model=None):
     lines += ["The run of signoff/kaycol_core.toml checks the core's layout (DRC, LVS and extraction) and holds the",
               "trim DAC step on the extracted core alone, with IBCOL into a bench source.", ""]
     table(lines, signoff["core"], limits("signoff/kaycol_core.toml"), CORNERS, drawn)
+
+    # Tabulate the op-amp, the supply rejection and the drift
+    values = summary(signoff["rows"])
+    heading(lines, "Op-amp")
+    lines += ["The op-amp's own figures come from the opamp bench on the core alone, into 2 pF: the open-loop",
+              "gain and unity-gain frequency at the unity-feedback operating point, and the slew rate of a",
+              "0.8 V step through an inverting stage of one unit each way, which keeps the inputs at VCM. The",
+              "slew rate is the slower of the rising and falling edges.", ""]
+    corner_table(lines, "Figure", OPAMP_ROWS, values)
+    heading(lines, "Supply rejection")
+    lines += ["The psrr bench gives the gain from each supply to OUT in the amplify phase at a gain of 4, with the",
+              "pixel selected, the column load, sampler, extracted core and latch, and OUT closed to INN at DC only.",
+              "The control lines come from quiet sources, so ripple on them is not included.", ""]
+    corner_table(lines, "Supply to OUT (dB)", PSRR_ROWS, values)
+    heading(lines, "Temperature and recalibration")
+    drift = signoff["drift"]
+    fits, residual, step, allowed = drift_rule(drift)
+    cold = max(abs(sample["vos_cold_mv"]) for sample in drift)
+    hot = max(abs(sample["vos_hot_mv"]) for sample in drift)
+    rule = 5 * int(min(allowed.values()) // 5)
+    lines += [f"The drift bench finds the code nearest zero offset at 27 C for each of {len(drift)} mismatch samples",
+              "at tt, then holds that code at -40 C and at 85 C. The trim step follows nkT/q while the input",
+              "pair's offset does not, so the trimmed offset drifts in proportion to k + 1/2.", ""]
+    list_table(lines, ["Figure", "Value"], [
+        ["Largest trimmed offset at 27 C (mV)", f"{residual:.3f}"],
+        ["Largest trimmed offset at -40 C (mV)", f"{cold:.3f}"],
+        ["Largest trimmed offset at 85 C (mV)", f"{hot:.3f}"],
+        ["Offset slope below 27 C, per code (uV/C)", f"{1e3 * fits[COLD]:.2f}"],
+        ["Offset slope above 27 C, per code (uV/C)", f"{1e3 * fits[HOT]:.2f}"],
+        ["Mean trim step at 27 C (mV)", f"{step:.3f}"],
+    ])
+    lines += [f"A column with {WORST_UNTRIMMED_MV:g} mV of offset before trim, 5 sigma of the trim bench's samples,",
+              f"trims to about k = {WORST_UNTRIMMED_MV / step:.0f}. Starting from the largest offset at 27 C, it",
+              f"reaches 1 mV after {allowed[COLD]:.0f} C of cooling or {allowed[HOT]:.0f} C of warming. Calibrate",
+              f"again after the die temperature has moved by {rule} C since the last calibration.", ""]
 
     # Describe each curve
     heading(lines, "Loop gain")
@@ -826,6 +906,7 @@ def main(argv=None):
         for corner in CORNERS:
             print(f"datasheet: noise shares at {corner}")
             noise[corner] = noise_shares(spec / f"noise/{corner}")
+        drift = read_drift(spec)
         trims = offsets(rows)
         if not trims:
             raise Bad(f"{spec / 'values.csv'} holds no offset of a mismatch sample")
@@ -854,7 +935,7 @@ def main(argv=None):
         # Write the page
         print("datasheet: writing the tables")
         signoff = {"rows": rows, "crossings": crossing_rows, "core": core_rows, "drawn": drawn, "tracking": tracked,
-                   "noise": noise, "trims": trims}
+                   "noise": noise, "trims": trims, "drift": drift}
         write(output, images, run, signoff, {"corners": models, "run": model_run, "core": model_core,
                                              "apart": model.resolve() != spec.resolve()})
     except Bad as error:

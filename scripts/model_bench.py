@@ -10,44 +10,76 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_params  # noqa: E402
 
 ROOT = model_params.ROOT
-STEPS = (50, 150, 250)
+# Column steps in mV of each gain setting: GAIN low (a gain of 4) and GAIN high (a gain of 1)
+STEPS = {0: (50, 150, 250), 1: (200, 500, 800)}
+NAMES = {0: "out_{kind}_{step}", 1: "out_{kind}_g1_{step}"}
 MODEL_SOURCES = [ROOT / "model" / "kaycol_model.sv", ROOT / "tb" / "kaycol_model_tb.sv"]
 
 
-def transistor_readouts(values):
-    """Column levels and settled OUT of each step, from the readout run."""
+def transistor_readouts(values, gain=0):
+    """Column levels and settled OUT of readouts 1 to 3, from one readout run."""
     readouts = []
-    for step in STEPS:
-        names = [f"col_reset_{step}", f"col_signal_{step}", f"out_{step}"]
+    for readout in range(1, len(STEPS[gain]) + 1):
+        names = [f"col_reset_{readout}", f"col_signal_{readout}", f"out_{readout}"]
         missing = [name for name in names if name not in values]
         if missing:
-            raise model_params.RunError(f"readout printed no {', '.join(missing)}")
+            raise model_params.RunError(f"readout at gain setting {gain} printed no {', '.join(missing)}")
         readouts.append(tuple(values[name] for name in names))
     return readouts
 
 
+def check_steps(readouts, gain):
+    """Hold each readout's column step to the setting's, within 5 %, so that a run at the wrong setting fails."""
+    for (vreset, vsignal, _), step in zip(readouts, STEPS[gain]):
+        if abs((vreset - vsignal) - 1e-3 * step) > 0.05e-3 * step:
+            raise model_params.RunError(f"readout at gain setting {gain} stepped the column by "
+                                        f"{1e3 * (vreset - vsignal):.1f} mV, not {step} mV")
+
+
 def read_model_output(text):
-    """Readout and span lines of the model bench: (vreset, vsignal, out0, out) each."""
-    readouts, span, done = [], [], None
+    """Readout and span lines of the model bench, (vreset, vsignal, out0, out) each.
+
+    A 'gain 0' or 'gain 1' line comes before each readout line, and the readouts come back grouped by
+    that setting; span lines are at setting 0.
+    """
+    readouts, span, done, setting = {0: [], 1: []}, [], None, None
     for line in text.splitlines():
         words = line.split()
-        if words and words[0] in ("readout", "span"):
+        if words and words[0] == "gain":
+            if len(words) != 2 or words[1] not in ("0", "1"):
+                raise model_params.RunError(f"model bench: cannot read {line!r}")
+            setting = int(words[1])
+        elif words and words[0] in ("readout", "span"):
             if len(words) != 5:
                 raise model_params.RunError(f"model bench: cannot read {line!r}")
             row = tuple(float(word) for word in words[1:])
-            (readouts if words[0] == "readout" else span).append(row)
+            if words[0] == "span":
+                span.append(row)
+                continue
+            if setting is None:
+                raise model_params.RunError(f"model bench: no gain line before {line!r}")
+            readouts[setting].append(row)
+            setting = None
         elif words and words[0] == "done":
             done = int(words[1])
-    if done is None or done != len(readouts) or not readouts or len(span) < 3:
+    count = sum(len(rows) for rows in readouts.values())
+    if done is None or done != count or not count or len(span) < 3:
         raise model_params.RunError("model bench: missing or short output")
     return readouts, span
 
 
 def agreement_mv(model_readouts, transistor):
     """Largest difference of the settled OUT, model against transistors."""
-    if len(model_readouts) != len(transistor):
-        raise model_params.RunError("model and transistor readouts differ in number")
+    if len(model_readouts) != len(transistor) or not transistor:
+        raise model_params.RunError("model and transistor readouts differ in number or are missing")
     return 1e3 * max(abs(model[3] - measured[2]) for model, measured in zip(model_readouts, transistor))
+
+
+def agreements_mv(model_readouts, transistor):
+    """Agreement at each gain setting; a setting missing on either side is an error."""
+    if sorted(model_readouts) != [0, 1] or sorted(transistor) != [0, 1]:
+        raise model_params.RunError("model and transistor readouts need both gain settings")
+    return {gain: agreement_mv(model_readouts[gain], transistor[gain]) for gain in (0, 1)}
 
 
 def cds_gain(readout):
@@ -68,10 +100,11 @@ def inl_pct(span):
 
 
 def run_model(folder, readouts):
-    """Replay the readouts on the model in Icarus."""
+    """Replay the readouts of each gain setting on the model in Icarus."""
     folder = Path(folder)
     steps = folder / "readouts.txt"
-    steps.write_text("".join(f"{vreset:.9e} {vsignal:.9e}\n" for vreset, vsignal, _ in readouts))
+    steps.write_text("".join(f"{vreset:.9e} {vsignal:.9e} {gain}\n"
+                             for gain in sorted(readouts) for vreset, vsignal, _ in readouts[gain]))
     binary = folder / "kaycol_model_tb.vvp"
     print("model: compiling the model bench", flush=True)
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, MODEL_SOURCES)],
@@ -102,25 +135,36 @@ def main(argv=None):
         parameters = model_params.block_runs(folder, header, netlist)
         model_params.write_parameters(parameters, folder / "model_params.txt")
 
-        # Read out on transistors
-        values = model_params.run_deck(ROOT / "benches" / "model" / "readout.sp", folder, "readout", header, netlist)
-        transistor = transistor_readouts(values)
+        # Read out on transistors at each gain setting
+        transistor = {}
+        for gain in (0, 1):
+            values = model_params.run_deck(ROOT / "benches" / "model" / "readout.sp", folder,
+                                           "readout" if gain == 0 else "readout_g1", header, netlist,
+                                           {"gainsel": gain})
+            transistor[gain] = transistor_readouts(values, gain)
+            check_steps(transistor[gain], gain)
 
         # Read out on the model
         model_readouts, span = run_model(folder, transistor)
+        agree = agreements_mv(model_readouts, transistor)
     except model_params.RunError as error:
         print(f"model: {error}")
         return 1
 
     # Compare and print
-    for step, model, measured in zip(STEPS, model_readouts, transistor):
-        print(f"out_model_{step} = {model[3]:.6f}")
-        print(f"out_transistor_{step} = {measured[2]:.6f}")
+    for gain in (0, 1):
+        for step, model, measured in zip(STEPS[gain], model_readouts[gain], transistor[gain]):
+            print(f"{NAMES[gain].format(kind='model', step=step)} = {model[3]:.6f}")
+            print(f"{NAMES[gain].format(kind='transistor', step=step)} = {measured[2]:.6f}")
     print(f"cs_over_cf = {parameters['cs'] / parameters['cf']:.5f}")
+    print(f"cs_over_cf1 = {parameters['cs'] / parameters['cf1']:.5f}")
     print(f"tau_trial_us = {1e6 * parameters['tau_trial']:.3f}")
     print(f"half_step_mv = {1e3 * parameters['half_step']:.4f}")
-    print(f"agree_mv = {agreement_mv(model_readouts, transistor):.4f}")
-    print(f"gain = {cds_gain(model_readouts[-1]):.5f}")
+    print(f"agree4_mv = {agree[0]:.4f}")
+    print(f"agree1_mv = {agree[1]:.4f}")
+    print(f"agree_mv = {max(agree.values()):.4f}")
+    print(f"gain = {cds_gain(model_readouts[0][-1]):.5f}")
+    print(f"gain1 = {cds_gain(model_readouts[1][-1]):.5f}")
     print(f"inl_pct = {inl_pct(span):.5f}")
     return 0
 

@@ -12,6 +12,7 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
                    r"unable to open|undefined parameter|no such command|too (few|many) parameters", re.I)
 FAILED_MEASURE = re.compile(r"meas.*failed|failed!", re.I)
+SCALARS = ("vcm", "vref", "cs", "cf", "cin", "cf1", "cin1", "half_step", "tau_trial")
 
 
 class RunError(Exception):
@@ -49,14 +50,24 @@ def log_errors(text):
     return [line.strip() for line in text.splitlines() if ERROR.search(line) or FAILED_MEASURE.search(line)]
 
 
-def run_deck(deck, folder, name, header, netlist):
+def with_parameters(body, parameters):
+    """A deck body with .param lines set ahead of its control block, where they override the deck's own."""
+    lines = [f".param {name} = {value}" for name, value in parameters.items()]
+    if not lines:
+        return list(body)
+    words = [line.split()[0].lower() if line.split() else "" for line in body]
+    at = next((i for i, word in enumerate(words) if word in (".control", ".end")), len(body))
+    return body[:at] + lines + body[at:]
+
+
+def run_deck(deck, folder, name, header, netlist, parameters=None):
     """Run a bench deck on the corner's models and cells, and return its printed values."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     run = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     lines = [f"* {name}, model parameter run", f".include {header}", f".include {netlist}"]
-    run.write_text("\n".join(lines + deck_body(deck)) + "\n")
+    run.write_text("\n".join(lines + with_parameters(deck_body(deck), parameters or {})) + "\n")
     print(f"model: running {deck} as {run}", flush=True)
     result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
@@ -118,7 +129,7 @@ def block_runs(folder, header, netlist):
 
     # Take the capacitances
     values = run_deck(benches / "model" / "caps.sp", folder, "caps", header, netlist)
-    capacitances = {name: 1e-12 * need(values, f"{name}_pf", "caps") for name in ("cs", "cf", "cin")}
+    capacitances = {name: 1e-12 * need(values, f"{name}_pf", "caps") for name in ("cs", "cf", "cin", "cf1", "cin1")}
 
     # Take the calibration trial's time constant
     values = run_deck(benches / "model" / "trial.sp", folder, "trial", header, netlist)
@@ -141,7 +152,7 @@ def block_runs(folder, header, netlist):
 
 def write_parameters(parameters, path):
     """The model's parameter file: one name and value a line, then the tables."""
-    lines = [f"{name} {parameters[name]:.9e}" for name in ("vcm", "vref", "cs", "cf", "cin", "half_step", "tau_trial")]
+    lines = [f"{name} {parameters[name]:.9e}" for name in SCALARS]
     lines.append(f"vos_dc_code {parameters['vos_dc_code']}")
     lines += [f"vos {int(round(code))} {vos:.9e}" for code, vos in parameters["vos"]]
     lines += [f"vin {out:.9e} {vin:.9e}" for out, vin in parameters["vin"]]

@@ -73,6 +73,7 @@ module kaycol_trimlogic_tb;
     .seg        (seg),
     .bin        (bin),
     .clk        (clk),
+    .gain       (1'b0),
     .vcol       (vcol),
     .vos_sample (vos_sample),
     .out        (out),
@@ -234,10 +235,11 @@ module kaycol_trimlogic_tb;
 
   // Run one search at an offset
   //   hold_start keeps START high past DONE. stop_after > 0 asserts reset after that many
-  //   decisions, in the high phase when stop_high is set.
+  //   decisions, in the high phase when stop_high is set. start_high_ns > 0 raises START that
+  //   long after a rising clock edge, in place of the middle of the low phase.
   task automatic search(input real vs, input bit tolerant, input bit hold_start,
-                        input int stop_after, input bit stop_high, input string label,
-                        output int found);
+                        input int stop_after, input bit stop_high, input int start_high_ns,
+                        input string label, output int found);
     int level;
     int trial;
     int decisions;
@@ -246,6 +248,8 @@ module kaycol_trimlogic_tb;
     int nearest;
     int lower;
     int upper;
+    int start_fall;
+    logic done_before;
     real middle;
 
     found = -1;
@@ -254,7 +258,23 @@ module kaycol_trimlogic_tb;
     middle_low();
     check(cal === 1'b0, $sformatf("%s: CAL high before START", label));
     vos_sample = vs;
-    start = 1'b1;
+    if (start_high_ns == 0) begin
+      start = 1'b1;
+      start_fall = fall_count;
+    end else begin
+      // Raise START in the high phase instead
+      //   The clock gate's latch holds its enable while CLK is high, so the first falling edge
+      //   passes this START by, and the search starts at the second.
+      done_before = done;
+      @(posedge clk);
+      #(start_high_ns);
+      start = 1'b1;
+      start_fall = fall_count;
+      middle_low();
+      check(cal === 1'b0 && done === done_before,
+            $sformatf("%s: CAL or DONE changed at the first falling edge after START (cal %b done %b)",
+                      label, cal, done));
+    end
 
     // Check that CAL waits for a falling edge
     middle_high();
@@ -293,6 +313,10 @@ module kaycol_trimlogic_tb;
                         cal, done));
       if (stop_after > 0 && decisions == stop_after && !stop_high) break;
     end
+    if (stop_after == 0)
+      check(fall_count - start_fall == (start_high_ns == 0 ? 7 : 8),
+            $sformatf("%s: DONE came %0d falling edges after START, not %0d", label,
+                      fall_count - start_fall, start_high_ns == 0 ? 7 : 8));
 
     // Reset in the middle of the search
     if (stop_after > 0) begin
@@ -423,13 +447,13 @@ module kaycol_trimlogic_tb;
     // Search either side of every boundary
     $display("sar_tb: offsets either side of the 63 boundaries");
     for (int c = 1; c < 64; c++) begin
-      search(boundary(c) - settle_band - 1e-6, 1'b0, c % 8 == 0, 0, 1'b0,
+      search(boundary(c) - settle_band - 1e-6, 1'b0, c % 8 == 0, 0, 1'b0, 0,
              $sformatf("below boundary %0d", c), found);
-      search(boundary(c) + settle_band + 1e-6, 1'b0, 1'b0, 0, 1'b0,
+      search(boundary(c) + settle_band + 1e-6, 1'b0, 1'b0, 0, 1'b0, 0,
              $sformatf("above boundary %0d", c), found);
-      search(boundary(c) - INSIDE_BAND, 1'b1, 1'b0, 0, 1'b0,
+      search(boundary(c) - INSIDE_BAND, 1'b1, 1'b0, 0, 1'b0, 0,
              $sformatf("just below boundary %0d", c), found);
-      search(boundary(c) + INSIDE_BAND, 1'b1, 1'b0, 0, 1'b0,
+      search(boundary(c) + INSIDE_BAND, 1'b1, 1'b0, 0, 1'b0, 0,
              $sformatf("just above boundary %0d", c), found);
     end
 
@@ -442,29 +466,44 @@ module kaycol_trimlogic_tb;
     $display("sar_tb: %0d offsets from %.3f to %.3f mV", GRID_POINTS, low * 1e3, high * 1e3);
     for (int n = 0; n < GRID_POINTS; n++) begin
       vs = low + (high - low) * n / (GRID_POINTS - 1);
-      search(vs, 1'b1, 1'b0, 0, 1'b0, $sformatf("sweep %0d", n), found);
+      search(vs, 1'b1, 1'b0, 0, 1'b0, 0, $sformatf("sweep %0d", n), found);
     end
 
     // Search far outside the range
-    search(-0.1, 1'b1, 1'b0, 0, 1'b0, "offset -100 mV", found);
+    search(-0.1, 1'b1, 1'b0, 0, 1'b0, 0, "offset -100 mV", found);
     check(found == 63, $sformatf("offset -100 mV ended at %0d, not 63", found));
-    search(0.1, 1'b1, 1'b0, 0, 1'b0, "offset +100 mV", found);
+    search(0.1, 1'b1, 1'b0, 0, 1'b0, 0, "offset +100 mV", found);
     check(found == 0, $sformatf("offset +100 mV ended at %0d, not 0", found));
 
     // Start again after DONE, from the other end of the range
     $display("sar_tb: second START after DONE");
-    search(-0.1, 1'b1, 1'b0, 0, 1'b0, "first START", first);
-    search(0.0, 1'b1, 1'b0, 0, 1'b0, "second START", found);
+    search(-0.1, 1'b1, 1'b0, 0, 1'b0, 0, "first START", first);
+    search(0.0, 1'b1, 1'b0, 0, 1'b0, 0, "second START", found);
     check(found == static_code(0.0) && found != first,
           $sformatf("second START ended at %0d after %0d", found, first));
 
+    // Raise START while CLK is high, early and late in the phase
+    $display("sar_tb: START while CLK is high");
+    search(-0.1, 1'b1, 1'b0, 0, 1'b0, 1, "START 1 ns after a rising edge", found);
+    check(found == 63, $sformatf("START 1 ns after a rising edge ended at %0d, not 63", found));
+    search(0.1, 1'b1, 1'b0, 0, 1'b0, HALF_NS - 1, "START 1 ns before a falling edge", found);
+    check(found == 0, $sformatf("START 1 ns before a falling edge ended at %0d, not 0", found));
+    search(0.0, 1'b1, 1'b1, 0, 1'b0, QUARTER_NS, "START held in the high phase", found);
+    check(found == static_code(0.0), $sformatf("START held in the high phase ended at %0d", found));
+    for (int c = 1; c < 64; c += 10) begin
+      search(boundary(c) - settle_band - 1e-6, 1'b0, 1'b0, 0, 1'b0, c * (HALF_NS / 64),
+             $sformatf("below boundary %0d, START in the high phase", c), found);
+      search(boundary(c) + settle_band + 1e-6, 1'b0, 1'b0, 0, 1'b0, HALF_NS - c * (HALF_NS / 64),
+             $sformatf("above boundary %0d, START in the high phase", c), found);
+    end
+
     // Reset in the middle of a search, then a new START
     $display("sar_tb: reset in the middle of a search");
-    search(0.0, 1'b1, 1'b0, 3, 1'b1, "search stopped in the high phase", found);
-    search(-0.1, 1'b1, 1'b0, 0, 1'b0, "START after the first reset", found);
+    search(0.0, 1'b1, 1'b0, 3, 1'b1, 0, "search stopped in the high phase", found);
+    search(-0.1, 1'b1, 1'b0, 0, 1'b0, 0, "START after the first reset", found);
     check(found == 63, $sformatf("START after a reset ended at %0d, not 63", found));
-    search(0.05, 1'b1, 1'b0, 5, 1'b0, "search stopped in the low phase", found);
-    search(0.0, 1'b1, 1'b0, 0, 1'b0, "START after the second reset", found);
+    search(0.05, 1'b1, 1'b0, 5, 1'b0, 0, "search stopped in the low phase", found);
+    search(0.0, 1'b1, 1'b0, 0, 1'b0, 0, "START after the second reset", found);
     check(found == static_code(0.0), $sformatf("START after a reset ended at %0d", found));
 
     // Check that every code was found

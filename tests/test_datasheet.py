@@ -179,7 +179,8 @@ def test_offsets_garbled_fail(tmp_path, old, new):
 def test_model_record(tmp_path):
     # The span bows 100 uV below its end-point line at the middle of 0.8 V
     record = datasheet.read_model(copy_case("model", tmp_path))
-    assert record["figures"]["agree_mv"] == pytest.approx(0.3)
+    assert record["figures"]["agree4_mv"] == pytest.approx(0.3)
+    assert record["figures"]["agree_mv"] == pytest.approx(0.4)
     out, deviation = min(record["deviation"], key=lambda point: point[1])
     assert (out, deviation) == pytest.approx((0.7499, -1e-4), abs=1e-9)
     assert record["deviation"][0][1] == pytest.approx(0.0, abs=1e-12)
@@ -199,7 +200,9 @@ def test_model_missing_file_fails(tmp_path, name):
     ("model_tb.log", "7.499000000e-01", "7.49900000Oe-01"),
     ("model_tb.log", "done 3", "done 2"),
     ("command.log", "inl_pct = 0.01250", "inl_pct = 0.02500"),
-    ("command.log", "agree_mv = 0.3000", "agree_mv = 0.6000"),
+    ("command.log", "agree_mv = 0.4000", "agree_mv = 0.3000"),
+    ("command.log", "agree4_mv = 0.3000", "agree4_mv = 0.6000"),
+    ("command.log", "out_transistor_g1_500 = 0.850400", "out_transistor_g1_500 = 0.851400"),
     ("command.log", "gain = 4.00080", "gain = four"),
 ])
 def test_model_garbled_fails(tmp_path, name, old, new):
@@ -274,3 +277,39 @@ def test_changed_or_missing_layout_fails(tmp_path, monkeypatch):
     (spec.parent / "report.json").write_text("{\"inputs\": {}}")
     with pytest.raises(datasheet.Bad):
         datasheet.layout_picture(spec, tmp_path / "core.png")
+
+
+def drift_samples(order):
+    # Two columns whose offsets move by 2 uV/C per code on either side, in the given order
+    samples = [
+        {"code27": 9, "vos27_mv": 0.1, "vos_cold_mv": 0.1 - 67 * 9.5 * 0.002, "vos_hot_mv": 0.1 + 58 * 9.5 * 0.002,
+         "step27_mv": 0.6},
+        {"code27": -11, "vos27_mv": -0.2, "vos_cold_mv": -0.2 + 67 * 10.5 * 0.002,
+         "vos_hot_mv": -0.2 - 58 * 10.5 * 0.002, "step27_mv": 0.6},
+    ]
+    return samples if order else samples[::-1]
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_drift_rule_known(order):
+    fits, residual, step, allowed = datasheet.drift_rule(drift_samples(order))
+    assert fits[datasheet.COLD] == pytest.approx(0.002)
+    assert fits[datasheet.HOT] == pytest.approx(0.002)
+    assert residual == pytest.approx(0.2)
+    assert step == pytest.approx(0.6)
+    assert allowed[datasheet.COLD] == pytest.approx(0.8 / (0.002 * 25.5))
+    assert allowed[datasheet.HOT] == pytest.approx(allowed[datasheet.COLD])
+
+
+def test_drift_records_read_and_checked(tmp_path):
+    with pytest.raises(datasheet.Bad):
+        datasheet.read_drift(tmp_path)
+    for number, sample in enumerate(drift_samples(True), 1):
+        folder = tmp_path / "drift" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in sample.items()))
+    assert [sample["code27"] for sample in datasheet.read_drift(tmp_path)] == [9, -11]
+    text = (tmp_path / "drift/tt_sample_2/run.log").read_text()
+    (tmp_path / "drift/tt_sample_2/run.log").write_text(text.replace("vos_hot_mv", "vos_hot"))
+    with pytest.raises(datasheet.Bad):
+        datasheet.read_drift(tmp_path)

@@ -28,11 +28,31 @@ def test_agreement_sign():
 def test_agreement_count_mismatch_fails():
     with pytest.raises(RunError):
         model_bench.agreement_mv([(1.7, 1.65, 0.35, 0.55)], [])
+    with pytest.raises(RunError):
+        model_bench.agreement_mv([], [])
+
+
+# agree_mv is the worst over both gain settings, whichever holds it
+def test_agreement_both_settings():
+    model4 = [(1.7, 1.65, 0.35, 0.5500), (1.7, 1.45, 0.35, 1.3500)]
+    transistor4 = [(1.7, 1.65, 0.5490), (1.7, 1.45, 1.3497)]
+    model1 = [(1.7, 0.9, 0.35, 1.1500)]
+    for error, worst in ((0.0002, 1.0), (0.0030, 3.0)):
+        transistor1 = [(1.7, 0.9, 1.1500 + error)]
+        agree = model_bench.agreements_mv({0: model4, 1: model1}, {0: transistor4, 1: transistor1})
+        assert agree[0] == pytest.approx(1.0)
+        assert agree[1] == pytest.approx(1e3 * error)
+        assert max(agree.values()) == pytest.approx(worst)
+    with pytest.raises(RunError):
+        model_bench.agreements_mv({0: model4, 1: []}, {0: transistor4, 1: transistor1})
+    with pytest.raises(RunError):
+        model_bench.agreements_mv({0: model4}, {0: transistor4})
 
 
 # Gain is OUT's move over the column's, not its inverse
 def test_cds_gain():
     assert model_bench.cds_gain((1.7, 1.45, 0.35, 1.35)) == pytest.approx(4.0)
+    assert model_bench.cds_gain((1.7, 0.9, 0.35, 1.15)) == pytest.approx(1.0)
 
 
 # INL of a straight line is zero, and a bow of 1 mV over 0.8 V reads 0.125 %
@@ -48,21 +68,38 @@ def test_inl_falling_span_fails():
         model_bench.inl_pct([(1.7, 1.7, 0.35, 0.35), (1.7, 1.6, 0.35, 0.35), (1.7, 1.5, 0.35, 0.30)])
 
 
-# The model bench's lines
+# The model bench's lines, grouped by gain setting
+SPAN = "span 1.7 1.7 0.35 0.35\nspan 1.7 1.6 0.35 0.75\nspan 1.7 1.5 0.35 1.15\n"
+
+
 def test_model_output_read():
-    text = ("readout 1.7 1.65 0.35 0.55\nspan 1.7 1.7 0.35 0.35\nspan 1.7 1.6 0.35 0.75\n"
-            "span 1.7 1.5 0.35 1.15\ndone 1\n")
+    text = "gain 0\nreadout 1.7 1.65 0.35 0.55\n" + SPAN + "done 1\n"
     readouts, span = model_bench.read_model_output(text)
-    assert readouts == [(1.7, 1.65, 0.35, 0.55)]
+    assert readouts == {0: [(1.7, 1.65, 0.35, 0.55)], 1: []}
     assert len(span) == 3
+
+
+def test_model_output_both_settings_either_order():
+    lines = ["gain 0\nreadout 1.7 1.65 0.35 0.55", "gain 1\nreadout 1.7 0.9 0.35 1.15",
+             "gain 0\nreadout 1.7 1.45 0.35 1.35"]
+    for order in (lines, lines[::-1]):
+        readouts, _ = model_bench.read_model_output("\n".join(order) + "\n" + SPAN + "done 3\n")
+        assert sorted(readouts[0]) == [(1.7, 1.45, 0.35, 1.35), (1.7, 1.65, 0.35, 0.55)]
+        assert readouts[1] == [(1.7, 0.9, 0.35, 1.15)]
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "readout 1.7 1.65 0.35 0.55\nspan 1.7 1.7 0.35 0.35\nspan 1.7 1.6 0.35 0.75\nspan 1.7 1.5 0.35 1.15\n",
-    "readout 1.7 1.65 0.35\nspan 1.7 1.7 0.35 0.35\nspan 1.7 1.6 0.35 0.75\nspan 1.7 1.5 0.35 1.15\ndone 1\n",
-    "readout 1.7 1.65 0.35 x\nspan 1.7 1.7 0.35 0.35\nspan 1.7 1.6 0.35 0.75\nspan 1.7 1.5 0.35 1.15\ndone 1\n",
-    "readout 1.7 1.65 0.35 0.55\nspan 1.7 1.7 0.35 0.35\ndone 1\n",
+    "gain 0\nreadout 1.7 1.65 0.35 0.55\n" + SPAN,
+    "gain 0\nreadout 1.7 1.65 0.35\n" + SPAN + "done 1\n",
+    "gain 0\nreadout 1.7 1.65 0.35 x\n" + SPAN + "done 1\n",
+    "gain 0\nreadout 1.7 1.65 0.35 0.55\nspan 1.7 1.7 0.35 0.35\ndone 1\n",
+    "readout 1.7 1.65 0.35 0.55\n" + SPAN + "done 1\n",
+    "gain 2\nreadout 1.7 1.65 0.35 0.55\n" + SPAN + "done 1\n",
+    "gain\nreadout 1.7 1.65 0.35 0.55\n" + SPAN + "done 1\n",
+    "gain 0\nreadout 1.7 1.65 0.35 0.55\nreadout 1.7 0.9 0.35 1.15\n" + SPAN + "done 2\n",
+    "gain 0\nreadout 1.7 1.65 0.35 0.55\ngain 1\nreadout 1.7 0.9 0.35 1.15\n" + SPAN + "done 1\n",
+    "gain 0\nreadout 0 1.7 1.65 0.35 0.55\n" + SPAN + "done 1\n",
 ])
 def test_model_output_garbled_fails(text):
     with pytest.raises((RunError, ValueError)):
@@ -71,16 +108,63 @@ def test_model_output_garbled_fails(text):
 
 # Transistor readouts need every figure
 def test_transistor_readouts_missing_fails():
-    values = {f"{name}_{step}": 1.0 for step in (50, 150) for name in ("col_reset", "col_signal", "out")}
+    values = {f"{name}_{readout}": 1.0 for readout in (1, 2) for name in ("col_reset", "col_signal", "out")}
     with pytest.raises(RunError):
         model_bench.transistor_readouts(values)
+    with pytest.raises(RunError):
+        model_bench.transistor_readouts(values, 1)
+
+
+def test_transistor_readouts_in_order():
+    values = {}
+    for readout, step in ((1, 0.2), (2, 0.5), (3, 0.8)):
+        values.update({f"col_reset_{readout}": 1.7, f"col_signal_{readout}": 1.7 - step,
+                       f"out_{readout}": 0.35 + step})
+    readouts = model_bench.transistor_readouts(values, 1)
+    assert readouts == [(1.7, 1.7 - 0.2, 0.55), (1.7, 1.7 - 0.5, 0.85), (1.7, 1.7 - 0.8, 1.15)]
+    model_bench.check_steps(readouts, 1)
+    with pytest.raises(RunError, match="not 50 mV"):
+        model_bench.check_steps(readouts, 0)
+
+
+# A step more than 5 % away from the setting's fails
+def test_check_steps_tolerance():
+    model_bench.check_steps([(1.7, 1.7 - 0.0524, 0.0), (1.7, 1.7 - 0.1430, 0.0), (1.7, 1.45, 0.0)], 0)
+    with pytest.raises(RunError, match="not 250 mV"):
+        model_bench.check_steps([(1.7, 1.65, 0.0), (1.7, 1.55, 0.0), (1.7, 1.7 - 0.2370, 0.0)], 0)
+
+
+# Override parameters land after the deck's own and ahead of its control block
+def test_with_parameters():
+    body = [".include a.inc", ".param gainsel = 0", "v1 a 0 {gainsel}", ".control", "op", ".endc", ".end"]
+    out = model_params.with_parameters(body, {"gainsel": 1})
+    assert out == body[:3] + [".param gainsel = 1"] + body[3:]
+    assert model_params.with_parameters(body, {}) == body
+    assert model_params.with_parameters(body[:3], {"gainsel": 1})[-1] == ".param gainsel = 1"
+
+
+# The parameter file holds both gain settings' pairs
+def test_write_parameters(tmp_path):
+    parameters = {"vcm": 0.35, "vref": 0.9, "cs": 1.9e-12, "cf": 0.48e-12, "cin": 0.05e-12, "cf1": 1.9e-12,
+                  "cin1": 0.06e-12, "half_step": 3e-4, "tau_trial": 6e-5, "vos_dc_code": 32,
+                  "vos": [(k, 1e-3 * k) for k in range(-32, 32)], "vin": [(0.1, -1e-3), (0.2, 1e-3)]}
+    path = tmp_path / "params.txt"
+    model_params.write_parameters(parameters, path)
+    lines = path.read_text().splitlines()
+    names = [line.split()[0] for line in lines]
+    assert names[:9] == ["vcm", "vref", "cs", "cf", "cin", "cf1", "cin1", "half_step", "tau_trial"]
+    assert float(lines[5].split()[1]) == pytest.approx(1.9e-12)
+    assert names.count("vos") == 64 and names.count("vin") == 2
+    del parameters["cf1"]
+    with pytest.raises(KeyError):
+        model_params.write_parameters(parameters, path)
 
 
 # ngspice prints and errors
 def test_read_values_and_errors():
-    text = "half_step_mv = 3.1e-01\nout_50              =  5.498863e-01 from=  5.4e-06 to=  5.9e-06\nNote: fine\n"
+    text = "half_step_mv = 3.1e-01\nout_1               =  5.498863e-01 from=  5.4e-06 to=  5.9e-06\nNote: fine\n"
     values = model_params.read_values(text)
-    assert values == {"half_step_mv": pytest.approx(0.31), "out_50": pytest.approx(0.5498863)}
+    assert values == {"half_step_mv": pytest.approx(0.31), "out_1": pytest.approx(0.5498863)}
     assert model_params.log_errors(text) == []
     assert model_params.log_errors("Error: no such vector v(x)\n")
     assert model_params.log_errors("meas tran out_50 failed!\n")

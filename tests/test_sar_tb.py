@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import sar_tb  # noqa: E402
 
 KNOWN = (CASES / "sar_tb_known.log").read_text()
-SUMMARY = "SUMMARY offsets=379 checks=21261 failures=2 unknown_outputs=3"
+SUMMARY = "SUMMARY offsets=379 checks=21261 failures=3 unknown_outputs=3"
 
 
 def edited(old, new):
@@ -20,7 +20,7 @@ def edited(old, new):
 
 def test_known_answer():
     figures = sar_tb.parse_log(KNOWN)
-    assert figures == {"offsets": 379, "checks": 21261, "failures": 2, "unknown_outputs": 3}
+    assert figures == {"offsets": 379, "checks": 21261, "failures": 3, "unknown_outputs": 3}
 
 
 def test_missing_summary():
@@ -29,10 +29,10 @@ def test_missing_summary():
 
 
 @pytest.mark.parametrize("line", [
-    "SUMMARY offsets=379 checks=21261 failures=two unknown_outputs=3",
-    "SUMMARY offsets=379 checks=21261 failures=2",
-    "SUMMARY offsets=379 checks=21261 failures=-2 unknown_outputs=3",
-    "SUMMARY checks=21261 offsets=379 failures=2 unknown_outputs=3",
+    "SUMMARY offsets=379 checks=21261 failures=three unknown_outputs=3",
+    "SUMMARY offsets=379 checks=21261 failures=3",
+    "SUMMARY offsets=379 checks=21261 failures=-3 unknown_outputs=3",
+    "SUMMARY checks=21261 offsets=379 failures=3 unknown_outputs=3",
 ])
 def test_garbled_summary(line):
     with pytest.raises(sar_tb.BenchError, match="garbled"):
@@ -58,9 +58,9 @@ def test_too_few_offsets():
 
 def test_failures_against_lines():
     with pytest.raises(sar_tb.BenchError, match="4 failures"):
-        sar_tb.parse_log(edited("failures=2", "failures=4"))
-    with pytest.raises(sar_tb.BenchError, match="1 failures"):
-        sar_tb.parse_log(edited("failures=2", "failures=1"))
+        sar_tb.parse_log(edited("failures=3", "failures=4"))
+    with pytest.raises(sar_tb.BenchError, match="2 failures"):
+        sar_tb.parse_log(edited("failures=3", "failures=2"))
 
 
 def test_unknown_outputs_against_lines():
@@ -81,3 +81,18 @@ def test_refused_parameter_file(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "vvp failed" in out
     assert "failures =" not in out
+
+
+def test_new_case_failure_counted():
+    line = ("FAIL at 2077.6250 ms: START 1 ns after a rising edge: CAL or DONE changed at the first falling edge "
+            "after START (cal 1 done 0)\n")
+    with pytest.raises(sar_tb.BenchError, match="3 failures but the bench printed 2"):
+        sar_tb.parse_log(edited(line, ""))
+
+
+# The whole bench on a hand-written parameter file, START while CLK is high included
+def test_bench_on_centred_parameters(tmp_path, capsys):
+    assert sar_tb.main(["--params", str(CASES / "sar_params_centred.txt"), "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "sar_tb: START while CLK is high" in out
+    assert "failures = 0" in out and "unknown_outputs = 0" in out

@@ -11,4 +11,11 @@ vscol scol_src 0 pwl(0 0 {trow} 0 {trow + 2n} {vddpix})
 rscol scol_src scol 200
 vscolb scolb_src 0 pwl(0 {vddpix} {trow} {vddpix} {trow + 2n} 0)
 rscolb scolb_src scolb 200
-xpd pd 0 kaycol_photodiode tstart = {trow + 0.45u} tstop = {trow + 1.45u}
+
+* Bench photodiode: 1 um2 for the 0.25 V step, 4 um2 for the 0.8 V step of a gain of 1
+.param pdarea = {gainsel > 0.5 ? 4 : 1}
+.param qsig = {gainsel > 0.5 ? 6.3e-15 : 1.98e-15}
+.param vstepnom = {gainsel > 0.5 ? 0.8 : 0.25}
+.param gainnom = {gainsel > 0.5 ? 1 : 4}
+xpd pd 0 kaycol_photodiode area = {pdarea} perim = {4 * sqrt(pdarea)} qsig = {qsig}
++ tstart = {trow + 0.45u} tstop = {trow + 1.45u}

@@ -1,5 +1,6 @@
 * KAYCOL calibration trial for the model
 .include ../include/code.inc
+.include ../include/gain.inc
 .param vcolumn = {vddpix - 1.6}
 .csparam vddc = {vdd}
 
@@ -21,7 +22,7 @@ vsrst srst 0 0
 
 * Sampler and core, open loop, with the input source at INP
 vtrial inp vcm dc 0 ac 0
-xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal kaycol_sampler
+xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
 xcore vdd 0 inp inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
 
 .control

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+# Settling time of a pixel-driven row
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from noise_post import Bad, read_values  # noqa: E402
+
+BAND = 1e-3
+SHORT = 0.95
+FINAL_FROM = 0.45e-6
+FINAL_TO = 0.35e-6
+NAMES = ("ttx_us", "tpd_us", "gain_nominal", "step_nominal_mv")
+
+
+def read_row(path):
+    """The deck's row parameters, as ngspice's print writes them."""
+    values = read_values(path)
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise Bad(f"{path.name} has no {', '.join(missing)}")
+    return values
+
+
+def read_wave(path):
+    """Time, OUT, column and photodiode from a wrdata file of v(out) v(col) v(pd)."""
+    if not path.is_file():
+        raise Bad(f"{path.name} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append((float(words[0]), float(words[1]), float(words[3]), float(words[5])))
+        except (ValueError, IndexError):
+            raise Bad(f"{path.name}:{number}: cannot read '{line.strip()}'") from None
+    if len(rows) < 2:
+        raise Bad(f"{path.name} has fewer than two points")
+    if any(b[0] < a[0] for a, b in zip(rows, rows[1:])):
+        raise Bad(f"{path.name}: time does not rise")
+    return rows
+
+
+def value_at(rows, column, when):
+    """Linear interpolation of one column at a time inside the run."""
+    if not rows[0][0] <= when <= rows[-1][0]:
+        raise Bad(f"{when:g} s lies outside the run")
+    for a, b in zip(rows, rows[1:]):
+        if a[0] <= when <= b[0]:
+            if b[0] == a[0]:
+                return b[column]
+            return a[column] + (b[column] - a[column]) * (when - a[0]) / (b[0] - a[0])
+    return rows[-1][column]
+
+
+def average(rows, column, start, stop):
+    """Time average of one column over a window, trapezoidal."""
+    points = [(start, value_at(rows, column, start))]
+    points += [(row[0], row[column]) for row in rows if start < row[0] < stop]
+    points.append((stop, value_at(rows, column, stop)))
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def last_exit(rows, start, final):
+    """Time of the last crossing into the band about final after start, or None with no crossing."""
+    inside = [abs(row[1] - final) <= BAND for row in rows]
+    last = None
+    for i in range(1, len(rows)):
+        if rows[i][0] > start and inside[i] and not inside[i - 1]:
+            a, b = rows[i - 1], rows[i]
+            edge = final + BAND if a[1] > final else final - BAND
+            last = a[0] + (b[0] - a[0]) * (edge - a[1]) / (b[1] - a[1])
+    if last is not None and not all(inside[i] for i in range(len(rows)) if rows[i][0] >= last):
+        raise Bad("OUT leaves the band again after its last crossing")
+    return last
+
+
+def settle(row, wave):
+    """Figures of one row, and the reasons it fails."""
+    ttx = 1e-6 * row["ttx_us"]
+    tpd = 1e-6 * row["tpd_us"]
+    end = wave[-1][0]
+    if not wave[0][0] <= tpd < ttx < end - FINAL_FROM:
+        raise Bad("the run does not cover the row")
+
+    # Final value over one strobe period, and the steps
+    final = average(wave, 1, end - FINAL_FROM, end - FINAL_TO)
+    column_final = average(wave, 2, end - FINAL_FROM, end - FINAL_TO)
+    out_step = final - value_at(wave, 1, ttx)
+    column_step = value_at(wave, 2, ttx) - column_final
+    pd_min = min(row_[3] for row_ in wave if row_[0] >= tpd)
+    figures = {"out_step_mv": 1e3 * out_step, "column_step_mv": 1e3 * column_step, "pd_min_v": pd_min}
+
+    # Refuse a row that did not happen
+    faults = []
+    if pd_min < 0:
+        faults.append(f"the photodiode went to {pd_min:.3f} V, below 0 V")
+    if column_step < SHORT * 1e-3 * row["step_nominal_mv"]:
+        faults.append(f"the column step is {1e3 * column_step:.1f} mV, more than 5% short of "
+                      f"{row['step_nominal_mv']:.0f} mV")
+    if out_step < SHORT * row["gain_nominal"] * column_step:
+        faults.append(f"OUT stepped {1e3 * out_step:.1f} mV, more than 5% short of "
+                      f"{row['gain_nominal']:g} times the column step")
+    crossing = last_exit(wave, ttx, final)
+    if crossing is None:
+        faults.append("OUT never crosses into its 1 mV band after TX")
+    else:
+        figures["settle_us"] = 1e6 * (crossing - ttx)
+    return figures, faults
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Settling of a pixel-driven row to 1 mV")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="folder the deck wrote into")
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+    try:
+        figures, faults = settle(read_row(folder / "settle_row.txt"), read_wave(folder / "settle_wave.txt"))
+    except Bad as error:
+        print(f"settle_post: {error}", file=sys.stderr)
+        return 1
+
+    # Print the figures, then refuse a row that failed
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    for fault in faults:
+        print(f"settle_post: {fault}", file=sys.stderr)
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
