@@ -2,11 +2,13 @@ KAYCOL datasheet
 ================
 
 KAYCOL is one column of a column-parallel CMOS image sensor readout in SKY130. A 4T pixel drives the column
-line, a switched-capacitor CDS stage amplifies the difference between its reset and signal levels by 4, and a
-6-bit current DAC, set by a successive-approximation search at power-up, trims the op-amp's offset.
+line, a switched-capacitor CDS stage amplifies the difference between its reset and signal levels by 4, or by
+1 when the static input GAIN is high, and a 6-bit current DAC, set by a successive-approximation search at
+power-up, trims the op-amp's offset. The rows that name a gain of 1 or the gain-1 loop run with GAIN high,
+and the gain-1 phase margin is taken with OUT at VCM, VCM + 0.4 V and VCM + 0.8 V, so it shows a range.
 
 This page is written by scripts/datasheet.py on 2026-12-25 from the sign-off runs of
-commit 37c51dc on signoff/kaycol.toml, signoff/kaycol_crossings.toml and signoff/kaycol_core.toml.
+af0511d on signoff/kaycol.toml, signoff/kaycol_crossings.toml and signoff/kaycol_core.toml.
 The channel's benches simulate the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch.
 The From column of each table and the caption of each figure say what a figure was simulated on.
 A range gives the least and greatest of the mismatch samples. A blank cell is a corner at which the row
@@ -44,30 +46,30 @@ Specification rows
    * - Channel power, latch clocked at 10 MHz
      - at most 470
      - uW
-     - 160.4
+     - 160.3
      - 
      - 
      - extracted core, schematic front end
    * - Settling to 1 mV after a 0.25 V pixel step
      - at most 1.5
      - us
-     - 0.9438
-     - 1.051
-     - 0.8505
+     - 0.9459
+     - 1.067
+     - 0.8658
      - extracted core, schematic front end
    * - Phase margin, gain-4 loop, 2 pF load
      - at least 55
      - deg
-     - 106.7
-     - 112.7
-     - 104.7
+     - 106.6
+     - 112.6
+     - 104.6
      - extracted core, schematic front end
    * - Phase margin, unity-feedback reset phase, 2 pF load
      - at least 45
      - deg
-     - 67.34
-     - 75.97
-     - 61.02
+     - 67.14
+     - 75.76
+     - 60.84
      - extracted core, schematic front end
    * - Closed-loop gain
      - at least 3.96, at most 4.04
@@ -79,30 +81,30 @@ Specification rows
    * - Read noise at the column line (estimate from .noise plus kT/C)
      - at most 400
      - uV
-     - 302.2
-     - 262.4
-     - 340.6
+     - 301.8
+     - 262
+     - 340.2
      - extracted core, schematic front end
    * - Op-amp offset in the loop after trim
      - at most 1
      - mV
      - 
-     - 0.01084 to 0.2557
-     - 0.003114 to 0.4162
+     - 0.01762 to 0.2828
+     - 0.03316 to 0.351
      - extracted core, schematic front end
    * - Trim range less the offset before trim
      - at least 0
      - mV
      - 
-     - 11.16 to 16.6
-     - 18.04 to 23.26
+     - 10.38 to 17.45
+     - 16.98 to 24.05
      - extracted core, schematic front end
    * - Op-amp offset in the loop before trim (printed) (stretch)
      - printed
      - mV
      - 
-     - 0.1537 to 4.79
-     - 0.1102 to 4.919
+     - 0.02306 to 6.744
+     - 0.06133 to 6.857
      - extracted core, schematic front end
    * - Trim DAC range, each polarity, input-referred
      - at least 12
@@ -128,23 +130,23 @@ Specification rows
    * - Model against transistors, settled output
      - at most 2
      - mV
-     - 0.08
-     - 0.0169
-     - 0.2064
+     - 0.079
+     - 0.0168
+     - 0.1873
      - extracted core, schematic front end
    * - INL over a 0.8 V output span, on the model (stretch)
      - at most 0.05
      - %
-     - 0.00351
+     - 0.00352
      - 0.0021
-     - 0.00534
+     - 0.00535
      - extracted core, schematic front end
    * - Gain mismatch, sigma over mean (stretch)
      - at most 0.001
      - 
      - 
-     - 0.0003101
-     - 0.0003142
+     - 0.0003129
+     - 0.0003154
      - extracted core, schematic front end
    * - Self-checking bench failures
      - at most 0
@@ -185,8 +187,113 @@ Specification rows
      - printed
      - mV
      - 
-     - 2.647
-     - 2.701
+     - 2.746
+     - 2.777
+     - extracted core, schematic front end
+   * - Closed-loop gain at a gain of 1, 0.64 V column step
+     - at least 0.99, at most 1.01
+     - 
+     - 0.9994
+     - 0.9995
+     - 0.9993
+     - extracted core, schematic front end
+   * - Whole-channel CDS gain at a gain of 1, 0.8 V pixel step, with calibration
+     - at least 0.99, at most 1.01
+     - 
+     - 0.9994
+     - 0.9994
+     - 0.9993
+     - extracted core, schematic front end
+   * - Settling to 1 mV after a 0.8 V pixel step at a gain of 1
+     - at most 1.5
+     - us
+     - 0.8486
+     - 1.02
+     - 0.7292
+     - extracted core, schematic front end
+   * - Phase margin, gain-1 loop, 2 pF load, OUT at VCM, VCM + 0.4 V and VCM + 0.8 V
+     - at least 55
+     - deg
+     - 92.3 to 92.96
+     - 94.23 to 98.93
+     - 86.22 to 86.51
+     - extracted core, schematic front end
+   * - CDS gain of the first row after a change from a gain of 4 to a gain of 1
+     - at least 0.99, at most 1.01
+     - 
+     - 0.9993
+     - 
+     - 
+     - extracted core, schematic front end
+   * - Read noise at the column line at a gain of 1 (estimate from .noise plus kT/C) (stretch)
+     - at most 400
+     - uV
+     - 434.5
+     - 367.7
+     - 490.4
+     - extracted core, schematic front end
+   * - Gain mismatch at a gain of 1, sigma over mean (stretch)
+     - at most 0.001
+     - 
+     - 
+     - 0.0002345
+     - 0.0002385
+     - extracted core, schematic front end
+   * - Op-amp DC gain into 2 pF
+     - at least 70
+     - dB
+     - 75.59
+     - 78.04
+     - 73.21
+     - extracted core
+   * - Op-amp unity-gain frequency into 2 pF
+     - at least 25
+     - MHz
+     - 34.47
+     - 31.64
+     - 40.69
+     - extracted core
+   * - Op-amp slew rate, the slower edge of a 0.8 V inverting step into 2 pF
+     - at least 7
+     - V/us
+     - 14.08
+     - 9.62
+     - 20.23
+     - extracted core
+   * - Gain from VDD to OUT at 10 kHz, amplify phase (stretch)
+     - printed
+     - dB
+     - -22.31
+     - -23.88
+     - -20.34
+     - extracted core, schematic front end
+   * - Gain from VDD to OUT at 1 MHz, amplify phase (stretch)
+     - printed
+     - dB
+     - -43.46
+     - -36.11
+     - -43.65
+     - extracted core, schematic front end
+   * - Gain from VDDPIX to OUT at 10 kHz, amplify phase (stretch)
+     - printed
+     - dB
+     - -1.847
+     - -2.434
+     - -1.155
+     - extracted core, schematic front end
+   * - Gain from VDDPIX to OUT at 1 MHz, amplify phase (stretch)
+     - printed
+     - dB
+     - -3.702
+     - -4.9
+     - -2.553
+     - extracted core, schematic front end
+   * - Largest trimmed offset at -40 and 85 C, code found at 27 C (stretch)
+     - at most 1
+     - mV
+     - 0.1852 to 1.062
+     - 
+     - 
      - extracted core, schematic front end
    * - Model CDS gain at the 0.25 V step
      - at least 3.96, at most 4.04
@@ -195,10 +302,17 @@ Specification rows
      - 3.993
      - 3.991
      - extracted core, schematic front end
+   * - Model CDS gain at a gain of 1, 0.8 V step
+     - at least 0.99, at most 1.01
+     - 
+     - 0.9994
+     - 0.9995
+     - 0.9993
+     - extracted core, schematic front end
    * - Trim logic power through a row, clock gated
      - at most 5
      - uW
-     - 0.1411
+     - 0.1412
      - 
      - 
      - extracted core, schematic front end
@@ -212,7 +326,7 @@ Specification rows
    * - Decision error of a 250 us calibration trial, input-referred
      - at most 50
      - uV
-     - 6.652
+     - 6.653
      - 15.76
      - 1.641
      - extracted core, schematic front end
@@ -239,7 +353,7 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
      - at least 3.96, at most 4.04
      - 
      - 3.989
-     - 3.99
+     - 3.991
      - 3.992
      - 3.992
      - 3.99
@@ -247,29 +361,29 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Settling to 1 mV after a 0.25 V pixel step
      - at most 1.5
      - us
+     - 1.206
+     - 0.8659
+     - 0.8031
+     - 0.7627
      - 1.205
-     - 0.8506
-     - 0.8028
-     - 0.7616
-     - 1.204
      - extracted core, schematic front end
    * - Phase margin, gain-4 loop, 2 pF load
      - at least 55
      - deg
-     - 112.5
-     - 107.1
-     - 103
-     - 118.5
-     - 105.4
+     - 112.4
+     - 107
+     - 102.9
+     - 118.3
+     - 105.3
      - extracted core, schematic front end
    * - Phase margin, unity-feedback reset phase, 2 pF load
      - at least 45
      - deg
-     - 77.53
-     - 63.01
-     - 54.25
-     - 63.26
-     - 75.06
+     - 77.3
+     - 62.82
+     - 54.12
+     - 63.07
+     - 74.9
      - extracted core, schematic front end
    * - Closed-loop gain
      - at least 3.96, at most 4.04
@@ -283,11 +397,11 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Read noise at the column line (estimate from .noise plus kT/C)
      - at most 400
      - uV
-     - 322.5
-     - 342.7
-     - 272.4
-     - 289.5
-     - 314.2
+     - 322
+     - 342.2
+     - 272.1
+     - 289
+     - 313.8
      - extracted core, schematic front end
    * - Trim DAC range, each polarity, input-referred
      - at least 12
@@ -316,6 +430,33 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
      - 0
      - 0
      - extracted core, schematic front end
+   * - Closed-loop gain at a gain of 1, 0.64 V column step
+     - at least 0.99, at most 1.01
+     - 
+     - 0.9994
+     - 0.9993
+     - 0.9994
+     - 0.9994
+     - 0.9994
+     - extracted core, schematic front end
+   * - Settling to 1 mV after a 0.8 V pixel step at a gain of 1
+     - at most 1.5
+     - us
+     - 1.006
+     - 0.7126
+     - 0.7287
+     - 0.6681
+     - 1.024
+     - extracted core, schematic front end
+   * - Phase margin, gain-1 loop, 2 pF load, OUT at VCM, VCM + 0.4 V and VCM + 0.8 V
+     - at least 55
+     - deg
+     - 94.61 to 96.79
+     - 85.33 to 85.89
+     - 82.86 to 83.99
+     - 76.45 to 83.3
+     - 99.18 to 101.6
+     - extracted core, schematic front end
    * - Trim DAC range, each polarity, at least 5 sigma of the offset before trim
      - at least 15
      - mV
@@ -332,7 +473,7 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
      - 1.342
      - 3.245
      - 4.323
-     - 11.96
+     - 11.97
      - extracted core, schematic front end
 
 Core alone
@@ -359,6 +500,99 @@ trim DAC step on the extracted core alone, with IBCOL into a bench source.
      - 0.7352
      - extracted core alone
 
+Op-amp
+------
+
+The op-amp's own figures come from the opamp bench on the core alone, into 2 pF: the open-loop
+gain and unity-gain frequency at the unity-feedback operating point, and the slew rate of a
+0.8 V step through an inverting stage of one unit each way, which keeps the inputs at VCM. The
+slew rate is the slower of the rising and falling edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - DC gain (dB)
+     - 75.59
+     - 78.04
+     - 73.21
+   * - Unity-gain frequency (MHz)
+     - 34.47
+     - 31.64
+     - 40.69
+   * - Slew rate (V/us)
+     - 14.08
+     - 9.62
+     - 20.23
+
+Supply rejection
+----------------
+
+The psrr bench gives the gain from each supply to OUT in the amplify phase at a gain of 4, with the
+pixel selected, the column load, sampler, extracted core and latch, and OUT closed to INN at DC only.
+The control lines come from quiet sources, so ripple on them is not included. This is the
+continuous-time gain of the amplify phase: CDS removes ripple that is slow against the 1.55 us
+between its two samples by a further factor of 2 sin(pi f 1.55 us), about 20 dB at 10 kHz, which
+the table does not count. VDDPIX moves the floating diffusion through its capacitance, and the source
+follower and the CDS gain carry that to OUT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply to OUT (dB)
+     - tt
+     - ss
+     - ff
+   * - VDD, 10 kHz
+     - -22.31
+     - -23.88
+     - -20.34
+   * - VDD, 1 MHz
+     - -43.46
+     - -36.11
+     - -43.65
+   * - VDDPIX, 10 kHz
+     - -1.847
+     - -2.434
+     - -1.155
+   * - VDDPIX, 1 MHz
+     - -3.702
+     - -4.9
+     - -2.553
+
+Temperature and recalibration
+-----------------------------
+
+The drift bench finds the code nearest zero offset at 27 C for each of 20 mismatch samples
+at tt, then holds that code at -40 C and at 85 C. The trim step follows nkT/q while the input
+pair's offset does not, so the trimmed offset drifts in proportion to k + 1/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Largest trimmed offset at 27 C (mV)
+     - 0.353
+   * - Largest trimmed offset at -40 C (mV)
+     - 1.062
+   * - Largest trimmed offset at 85 C (mV)
+     - 0.975
+   * - Offset slope below 27 C, per code (uV/C)
+     - 1.61
+   * - Offset slope above 27 C, per code (uV/C)
+     - 1.56
+   * - Mean trim step at 27 C (mV)
+     - 0.621
+
+A column with 15 mV of offset before trim, the 5-sigma bound that the trim range is held to,
+trims to about k = 24. Starting from the largest offset at 27 C, it
+reaches 1 mV after 16 C of cooling or 17 C of warming. Calibrate
+again after the die temperature has moved by 15 C since the last calibration.
+
 Loop gain
 ---------
 
@@ -367,7 +601,7 @@ feedback), each with 2 pF on OUT.
 
 .. figure:: img/loop_gain.png
 
-   Loop gain at tt, ss and ff. Run of commit 37c51dc, extracted core with the schematic sampler.
+   Loop gain at tt, ss and ff. Run of af0511d, extracted core with the schematic sampler.
 
 Tracking of the nulling device
 ------------------------------
@@ -419,7 +653,7 @@ reference capacitor of Cc's size, so it includes the wiring capacitance on NZ.
 
 .. figure:: img/rz_gm7.png
 
-   gm7 and 1/Rz relative to tt, and Rz times gm7, at the corners (left of the line) and the crossings. Run of commit 37c51dc, extracted core.
+   gm7 and 1/Rz relative to tt, and Rz times gm7, at the corners (left of the line) and the crossings. Run of af0511d, extracted core.
 
 Trim DAC
 --------
@@ -428,7 +662,7 @@ The offset in the loop is V(OUT) - V(VCM) at each forced code k, with the core a
 
 .. figure:: img/dac_transfer.png
 
-   Trim DAC transfer at tt, ss and ff. Run of commit 37c51dc, extracted core.
+   Trim DAC transfer at tt, ss and ff. Run of af0511d, extracted core.
 
 Row readout
 -----------
@@ -438,7 +672,7 @@ source, through calibration and the row.
 
 .. figure:: img/channel_row.png
 
-   One row after calibration at tt. Run of commit 37c51dc, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch, and the routed trim logic on the kit's standard cells.
+   One row after calibration at tt. Run of af0511d, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch, and the routed trim logic on the kit's standard cells.
 
 Read noise by device
 --------------------
@@ -458,8 +692,8 @@ part of the noise power.
      - ss (uV)
      - ff (uV)
    * - core nfet_01v8, gate trb, VSS to tra, 2 fingers
-     - 132.9 (19%)
-     - 116.4 (20%)
+     - 132.8 (19%)
+     - 116.3 (20%)
      - 148.0 (19%)
    * - pixel XMSF (nfet_g5v0d10v5)
      - 127.1 (18%)
@@ -468,14 +702,14 @@ part of the noise power.
    * - core nfet_01v8, gate trb, VSS to trb, 2 fingers
      - 117.0 (15%)
      - 98.6 (14%)
-     - 130.7 (15%)
+     - 130.8 (15%)
    * - core nfet_01v8, gate tra, OUT to VSS, 24 fingers
-     - 70.2 (5%)
-     - 60.8 (5%)
-     - 78.3 (5%)
+     - 69.8 (5%)
+     - 60.4 (5%)
+     - 77.8 (5%)
    * - core pfet_01v8, gate INN, trb to xota_tail, 24 fingers
-     - 67.8 (5%)
-     - 61.4 (5%)
+     - 67.7 (5%)
+     - 61.3 (5%)
      - 77.7 (5%)
    * - colload XMSINK1 to XMSINK5 (nfet_g5v0d10v5)
      - 63.3 (4%)
@@ -490,45 +724,45 @@ part of the noise power.
      - 50.0 (4%)
      - 63.7 (4%)
    * - sampler XMCOLP (pfet_g5v0d10v5)
-     - 49.1 (3%)
-     - 25.5 (1%)
-     - 59.6 (3%)
-   * - core nfet_01v8_lvt, gate vbc, tra to xota_nz, 2 fingers
-     - 55.7 (3%)
-     - 53.7 (4%)
+     - 48.9 (3%)
+     - 25.4 (1%)
      - 59.3 (3%)
+   * - core nfet_01v8_lvt, gate vbc, tra to xota_nz, 2 fingers
+     - 55.5 (3%)
+     - 53.5 (4%)
+     - 59.1 (3%)
    * - sampler XMCOLN (nfet_g5v0d10v5) (4kT.gds)
-     - 51.1 (3%)
-     - 49.3 (4%)
-     - 55.9 (3%)
+     - 50.8 (3%)
+     - 49.1 (4%)
+     - 55.7 (3%)
    * - sampled kT/C on Cs and Cf
      - 50.9 (3%)
      - 44.9 (3%)
      - 55.6 (3%)
    * - core pfet_01v8, gate vbp, OUT to VDD, 60 fingers
-     - 41.9 (2%)
-     - 39.4 (2%)
-     - 45.1 (2%)
+     - 41.7 (2%)
+     - 39.1 (2%)
+     - 44.8 (2%)
    * - core pfet_01v8, gate vbp, VDD to xota_tail, 12 fingers
-     - 35.4 (1%)
-     - 30.5 (1%)
-     - 38.4 (1%)
+     - 35.2 (1%)
+     - 30.3 (1%)
+     - 38.1 (1%)
    * - bench RVCM
-     - 27.7 (1%)
-     - 23.9 (1%)
-     - 33.4 (1%)
-   * - 133 other devices
-     - 94.4 (10%)
+     - 26.3 (1%)
+     - 22.9 (1%)
+     - 31.8 (1%)
+   * - 141 other devices
+     - 94.6 (10%)
      - 86.0 (11%)
-     - 107.6 (10%)
+     - 107.8 (10%)
    * - Read noise, estimate
-     - 302.2
-     - 262.4
-     - 340.6
+     - 301.8
+     - 262.0
+     - 340.2
 
 .. figure:: img/read_noise.png
 
-   The 10 largest shares at tt, ss and ff, an estimate from .noise plus kT/C. Run of commit 37c51dc, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch.
+   The 10 largest shares at tt, ss and ff, an estimate from .noise plus kT/C. Run of af0511d, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch.
 
 Trimmed offset
 --------------
@@ -549,20 +783,20 @@ after trim is 1 mV.
      - Before trim, sigma (mV)
    * - ss
      - 20
-     - 0.256
-     - 0.158
-     - 4.79
-     - 2.647
+     - 0.283
+     - 0.132
+     - 6.74
+     - 2.746
    * - ff
      - 20
-     - 0.416
-     - 0.165
-     - 4.92
-     - 2.701
+     - 0.351
+     - 0.174
+     - 6.86
+     - 2.777
 
 .. figure:: img/trim_offsets.png
 
-   Offsets of the mismatch samples at ss and ff. Run of commit 37c51dc, extracted core with the schematic sampler and latch and the co-simulated trim logic.
+   Offsets of the mismatch samples at ss and ff. Run of af0511d, extracted core with the schematic sampler and latch and the co-simulated trim logic.
 
 Model against transistors
 -------------------------
@@ -582,23 +816,23 @@ agreement is 2 mV, and the stretch limit on INL is 0.05%.
    * - tt
      - 50
      - 0.549966
-     - 0.549886
-     - 0.080
+     - 0.549887
+     - 0.079
    * - tt
      - 150
      - 0.949225
-     - 0.949152
-     - 0.073
+     - 0.949147
+     - 0.078
    * - tt
      - 250
-     - 1.348497
-     - 1.348420
+     - 1.348496
+     - 1.348419
      - 0.077
    * - ss
      - 50
-     - 0.549964
+     - 0.549963
      - 0.549976
-     - -0.012
+     - -0.013
    * - ss
      - 150
      - 0.949319
@@ -606,24 +840,24 @@ agreement is 2 mV, and the stretch limit on INL is 0.05%.
      - -0.015
    * - ss
      - 250
-     - 1.348671
-     - 1.348688
+     - 1.348670
+     - 1.348687
      - -0.017
    * - ff
      - 50
-     - 0.549940
-     - 0.549733
-     - 0.207
+     - 0.549939
+     - 0.549752
+     - 0.187
    * - ff
      - 150
-     - 0.949083
-     - 0.948877
-     - 0.206
+     - 0.949082
+     - 0.948895
+     - 0.187
    * - ff
      - 250
-     - 1.348254
-     - 1.348049
-     - 0.205
+     - 1.348252
+     - 1.348066
+     - 0.186
 
 .. list-table::
    :header-rows: 1
@@ -633,21 +867,21 @@ agreement is 2 mV, and the stretch limit on INL is 0.05%.
      - Model gain at 0.25 V
      - INL over 0.8 V (%)
    * - tt
-     - 0.0800
+     - 0.0790
      - 3.99251
-     - 0.00351
+     - 0.00352
    * - ss
-     - 0.0169
+     - 0.0168
      - 3.99346
      - 0.00210
    * - ff
-     - 0.2064
-     - 3.99135
-     - 0.00534
+     - 0.1873
+     - 3.99134
+     - 0.00535
 
 .. figure:: img/model_agreement.png
 
-   Model less transistors at each step, and the model's deviation from its end-point line over the span. Run of commit 37c51dc, model against transistors (extracted core and schematic sampler).
+   Model less transistors at each step, and the model's deviation from its end-point line over the span. Run of af0511d, model against transistors (extracted core and schematic sampler).
 
 Core layout
 -----------
@@ -656,5 +890,5 @@ The core (op-amp, bias and trim DAC) is drawn by layout/kaycol_core.tcl in Magic
 
 .. figure:: img/kaycol_core_layout.png
 
-   Layout of the core as extracted in the run of commit 37c51dc.
+   Layout of the core as extracted in the run of af0511d.
 

@@ -6,8 +6,11 @@ headroom, range, stability and start-up at the worst corner, the trim search's s
 CPU time of the longest run. No simulation was run for the review. A second review of the plan and
 the specification added cases S1 to S3. A review of the first cut, measured on the schematic at
 the crossings of the specification's ranges, added C1 to C5, and a review of the plan for the
-layout, model, logic flow and crossings added F1 to F5. Each case below is kept with the test or
-run that now covers it.
+layout, model, logic flow and crossings added F1 to F5. A review of the finished channel, run on a
+clean clone with more crossings and another draw of samples, added D1 to D4, and a review of the
+plan for the second gain setting, the conversion and the drawn front end added G1 to G10. Each case
+below is kept with the test or run that now covers it, or with the work that will cover it. The
+figures are from the sign-off runs on commit af0511d unless a case names another run.
 
 .. list-table::
    :header-rows: 1
@@ -100,9 +103,8 @@ run that now covers it.
        Every trim run calibrates and measures at one temperature, so no offset row sees it.
      - serious
      - A START after DONE runs a fresh search, and the datasheet requires a new calibration
-       after a 3 C change in die temperature. That bound is the 0.2 mV left in the offset
-       budget, divided by the largest correction (16 mV, the trim range at -40 C) and scaled by
-       the coldest absolute temperature (233 K).
+       after a change in die temperature. The first bound, 3 C from a hand estimate, was
+       replaced by a rule derived from the drift runs (D4).
      - sar_tb checks that a second START after DONE runs a fresh search from k = 0.
    * - S2
      - The noise estimate covered only the amplify phase. The op-amp and column noise sampled
@@ -197,3 +199,96 @@ run that now covers it.
      - The kit's clock gate passes CLK only while CAL is high or START has changed.
      - channel bench at tt: the logic draws 0.141 uW of the 160.4 uW, from its own supply
        source (the project's logic_power row, at most 5 uW).
+   * - D1
+     - The settle bench started both band crossings at 0 and allowed either to fail, so an OUT
+       that never left its 1 mV band printed a negative time, which met the row.
+     - serious
+     - The bench hands the row to scripts/settle_post.py, which finds the last entry into the
+       band after TX and fails with no crossing, with an OUT step more than 5% short of the
+       nominal gain times the column step, or with a short column step.
+     - settle bench at every corner and crossing at both gains; unit tests with known time
+       constants, a late ring on either band edge, short steps and garbled files, and the test
+       case tests/cases/settle_flat.sp, a flat OUT that the script must fail.
+   * - D2
+     - The 100-sample mismatch record was made before the clock gate and the gates in the
+       channel.
+     - minor
+     - make mismatch was run again on the current design.
+     - make mismatch, recorded in doc/long_runs.rst with its commit.
+   * - D3
+     - A START that rises while CLK is high is seen one falling edge later, and no bench
+       covered it.
+     - minor
+     - sar_tb runs 15 searches with START raised in the high phase.
+     - sar_tb: CAL rises at the second falling edge, and each search ends on the right code
+       with DONE (0 failures in 22,625 checks).
+   * - D4
+     - The datasheet asked for a new calibration after a 3 C change, a hand estimate, and a code
+       found at 27 C left over 1 mV at -40 C in one of 20 samples.
+     - serious
+     - The drift bench finds the code nearest zero at 27 C and holds it at -40 and 85 C. The
+       datasheet derives the recalibration rule from its 20 samples.
+     - drift bench over 20 samples at tt, stretch row drift_trimmed: 0.19 to 1.06 mV, two
+       samples over 1 mV at -40 C; the rule in the datasheet and the README.
+   * - G1
+     - The analog row leaves OUT at its reset level for 50 ns, so auto-zero and a reset
+       conversion cannot fit, and a conversion placed after the CDS settling reads near 0.
+     - serious
+     - The conversion row is stated by its instants, with TX at 2.45 us.
+     - open: the conversion's adc_zero, adc_gain and adc_read_noise rows, with the comparator.
+   * - G2
+     - With OUT and the ramp on separate gates, both trip about 1 V above their auto-zero level
+       at full signal, and gain and delay move with the signal.
+     - serious
+     - A summing input: OUT and the ramp reach one gate through equal coupling capacitors.
+     - open: the comparator's block row with OUT stepped by 0 and 1.0 V, and comp_delay_skew.
+   * - G3
+     - The 0.8 V step of a gain of 1 needs about 6.2 fC, which forward-biases the 1 um2 bench
+       photodiode at ss.
+     - serious
+     - The gain-1 benches use a 4 um2 photodiode with 6.3 fC. Every pixel-driven bench prints
+       the photodiode's lowest voltage and the column step, and fails below 0 V or more than 5%
+       short. The check also moved the gain-4 charge from 1.95 to 1.98 fC.
+     - channel, settle and change benches at every corner, settle at every crossing: the
+       photodiode stays at 0.28 V or above, and the steps at 240 mV and 768 mV or more.
+   * - G4
+     - The latch's block row asked for decisions at 0.35 V of common mode, where its pair is
+       below threshold.
+     - serious
+     - The latch's row holds at VREF's level.
+     - open: kaycol_latch.toml with the drawn latch.
+   * - G5
+     - The column logic as standard cells through 1,088 CCLK cycles at every corner would take
+       20 to 40 minutes a run.
+     - serious
+     - Gates with CCLK run at tt only; the other corners co-simulate the column logic.
+     - open: the conversion's channel bench and the CI time.
+   * - G6
+     - Each sample's zero-signal result is an integer set by where its crossings fall, so a
+       sigma over 20 samples says nothing of the comparators.
+     - serious
+     - adc_fpn comes from the interpolated CMP edge times.
+     - open: adc_fpn and a test of the edge measurement in both orders.
+   * - G7
+     - The reset conversion trips from the balanced auto-zero state and a large signal from the
+       clipped state, so their delays differ by several counts.
+     - minor
+     - The ramp steps 15 to 20 counts away from its start before each ramp.
+     - open: comp_delay_skew at zero and full-scale signal.
+   * - G8
+     - Halving the ramp's coupling capacitor moves the ADC gain by under 1%, so that planted
+       fault would not be caught.
+     - minor
+     - The planted fault wires OUT's coupling capacitor to the reference gate.
+     - open: the fault's run, with the comparator.
+   * - G9
+     - The loop offset is taken with Srst closed, where Cf is shorted in either setting, so a
+       gain-1 offset row would repeat offset_trimmed.
+     - minor
+     - No gain-1 offset row.
+     - none needed; the channel bench at a gain of 1 calibrates and reads out at every corner.
+   * - G10
+     - A model with one comparator delay spaces its codes evenly, so its DNL and INL cannot fail.
+     - minor
+     - The model takes the comparator's delay against the OUT step from block runs.
+     - open: the model's conversion mode and its bench.

@@ -12,6 +12,48 @@ samples at ss and at ff:
 
     signoff sim signoff/kaycol.toml trim --corner ss,ff --samples 100 --out build/mismatch
 
+It was last run on commit af0511d (2026-12-25), in a clean clone after its CI run, on the extracted
+core with the schematic sampler (its gain-1 units included, GAIN low), column load and latch, and
+took 6 min 12 s on 8 cores. Every sample meets the specification's offset rows at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, 100 samples
+     - ff, 100 samples
+   * - Op-amp offset in the loop after trim (mV)
+     - at most 1
+     - 0.005 to 0.316
+     - 0.003 to 0.435
+   * - Trim range less the offset before trim (mV)
+     - at least 0
+     - 8.49 to 18.37
+     - 15.21 to 24.74
+   * - Offset before trim, magnitude (mV, printed)
+     -
+     - 0.018 to 6.85
+     - 0.049 to 6.96
+   * - Sigma of the offset before trim (mV, printed)
+     -
+     - 2.66
+     - 2.70
+   * - Code found
+     -
+     - -12 to 14
+     - -9 to 9
+
+The trim range at ss (15.96 mV on the nominal core) is 6.0 times the sigma of the offset before
+trim, and the worst sample keeps 8.5 mV of it unused. The largest trimmed offset, 0.44 mV at ff,
+leaves 0.56 mV of the 1 mV limit. The sampler's new devices take their own mismatch draws, so each
+seed gives another sample than in the run below.
+
+Earlier run on b38f780
+~~~~~~~~~~~~~~~~~~~~~~
+
+This run was made before the clock gate, the gates in the channel bench and the gain-1 units.
+
 It was run on commit b38f780 (2026-12-25), in a clean clone, on the extracted core with the
 schematic sampler, column load and latch, and took 7 min 46 s on 8 cores. Every sample meets the
 specification's offset rows at both corners.

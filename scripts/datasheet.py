@@ -706,8 +706,10 @@ def write(output, images, run, signoff, model=None):
         "================",
         "",
         "KAYCOL is one column of a column-parallel CMOS image sensor readout in SKY130. A 4T pixel drives the column",
-        "line, a switched-capacitor CDS stage amplifies the difference between its reset and signal levels by 4, and a",
-        "6-bit current DAC, set by a successive-approximation search at power-up, trims the op-amp's offset.",
+        "line, a switched-capacitor CDS stage amplifies the difference between its reset and signal levels by 4, or by",
+        "1 when the static input GAIN is high, and a 6-bit current DAC, set by a successive-approximation search at",
+        "power-up, trims the op-amp's offset. The rows that name a gain of 1 or the gain-1 loop run with GAIN high,",
+        "and the gain-1 phase margin is taken with OUT at VCM, VCM + 0.4 V and VCM + 0.8 V, so it shows a range.",
         "",
         f"This page is written by scripts/datasheet.py on {datetime.date.today().isoformat()} from the sign-off runs of",
         f"{run} on signoff/kaycol.toml, signoff/kaycol_crossings.toml and signoff/kaycol_core.toml.",
@@ -745,7 +747,11 @@ def write(output, images, run, signoff, model=None):
     heading(lines, "Supply rejection")
     lines += ["The psrr bench gives the gain from each supply to OUT in the amplify phase at a gain of 4, with the",
               "pixel selected, the column load, sampler, extracted core and latch, and OUT closed to INN at DC only.",
-              "The control lines come from quiet sources, so ripple on them is not included.", ""]
+              "The control lines come from quiet sources, so ripple on them is not included. This is the",
+              "continuous-time gain of the amplify phase: CDS removes ripple that is slow against the 1.55 us",
+              "between its two samples by a further factor of 2 sin(pi f 1.55 us), about 20 dB at 10 kHz, which",
+              "the table does not count. VDDPIX moves the floating diffusion through its capacitance, and the source",
+              "follower and the CDS gain carry that to OUT.", ""]
     corner_table(lines, "Supply to OUT (dB)", PSRR_ROWS, values)
     heading(lines, "Temperature and recalibration")
     drift = signoff["drift"]
@@ -764,7 +770,7 @@ def write(output, images, run, signoff, model=None):
         ["Offset slope above 27 C, per code (uV/C)", f"{1e3 * fits[HOT]:.2f}"],
         ["Mean trim step at 27 C (mV)", f"{step:.3f}"],
     ])
-    lines += [f"A column with {WORST_UNTRIMMED_MV:g} mV of offset before trim, 5 sigma of the trim bench's samples,",
+    lines += [f"A column with {WORST_UNTRIMMED_MV:g} mV of offset before trim, the 5-sigma bound that the trim range is held to,",
               f"trims to about k = {WORST_UNTRIMMED_MV / step:.0f}. Starting from the largest offset at 27 C, it",
               f"reaches 1 mV after {allowed[COLD]:.0f} C of cooling or {allowed[HOT]:.0f} C of warming. Calibrate",
               f"again after the die temperature has moved by {rule} C since the last calibration.", ""]

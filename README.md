@@ -2,18 +2,20 @@
 
 KAYCOL is a self-trimming column readout channel for a column-parallel CMOS image sensor in SKY130.
 A 4T pixel on the 3.3 V pixel supply drives the column line, and a 1.8 V switched-capacitor CDS
-stage amplifies the difference between the reset and signal levels by 4. The CDS op-amp is a
-two-stage Miller amplifier whose nulling resistor is a triode transistor biased from a replica, so
-that its conductance tracks the second stage's transconductance over process, supply and
-temperature. A 6-bit current DAC in the first-stage load trims the op-amp's offset. At power-up a
-successive-approximation search in SystemVerilog sets the DAC code while the op-amp runs open loop
-with its inputs shorted and a StrongARM latch reads the sign of its output.
+stage amplifies the difference between the reset and signal levels by 4, or by 1 for bright scenes
+when the static input GAIN is high. The CDS op-amp is a two-stage Miller amplifier whose nulling
+resistor is a triode transistor biased from a replica, so that its conductance tracks the second
+stage's transconductance over process, supply and temperature. A 6-bit current DAC in the
+first-stage load trims the op-amp's offset. At power-up a successive-approximation search in
+SystemVerilog sets the DAC code while the op-amp runs open loop with its inputs shorted and a
+StrongARM latch reads the sign of its output.
 
 ```
  VDDPIX 3.3 V                                          VDD 1.8 V
    |                                                       |
  [kaycol_pixel]--PIX--(column wire)--COL--+--[kaycol_sampler]--INN--+
-   PD  TX RSTB SEL                        |   Scol, Cs = 4Cu, Cf = Cu  |
+   PD  TX RSTB SEL                        |   Scol, Cs = 4Cu, Cf = Cu, |
+                                          |   3Cu more in Cf at GAIN   |
                                     [kaycol_colload]  Srst, Scal       |
                                           ^ IBCOL          OUT <-------+--[kaycol_core]--OUT--+-- 2 pF
                                           +-------------------------------| op-amp, nulling  |  |
@@ -26,33 +28,33 @@ with its inputs shorted and a StrongARM latch reads the sign of its output.
 
 ## Results
 
-Every figure below comes from the runs of `signoff run` on commit 37c51dc (2026-12-25), made by
-`bash .ci/run` on a clean clone in 17.4 minutes on 8 cores. All three configurations end in
-`SIGNOFF PASS`, and all four planted faults are caught. Every row simulates the core (op-amp, bias
-and trim DAC) extracted from its layout, capacitance only, with the schematic pixel, column load,
-sampler and latch around it. The schematics carry junction areas and estimated wire loads. The
-channel bench runs the routed trim logic as the kit's standard cells with its routed wire
-capacitance. Offsets come from 20 fixed-seed mismatch samples at ss and ff, given as least to
+Every figure below comes from the runs of `signoff run` on commit af0511d (2026-12-25), made by
+`bash .ci/run` on a clean clone in 19.2 minutes on 8 cores. All three configurations end in
+`SIGNOFF PASS`, and all five planted faults (six entries) are caught. Every row simulates the core
+(op-amp, bias and trim DAC) extracted from its layout, capacitance only, with the schematic pixel,
+column load, sampler and latch around it. The schematics carry junction areas and estimated wire
+loads. The channel bench runs the routed trim logic as the kit's standard cells with its routed
+wire capacitance. Offsets come from 20 fixed-seed mismatch samples at ss and ff, given as least to
 greatest. `doc/datasheet.rst` has the same runs in full, with their curves.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Whole-channel CDS gain, with calibration | 3.96 to 4.04 | 3.991 | 3.991 | 3.991 |
-| Channel power, latch at 10 MHz, trim logic included (uW) | at most 470 | 160.4 | | |
-| Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 0.944 | 1.051 | 0.851 |
-| Phase margin, gain-4 loop, 2 pF (deg) | at least 55 | 106.7 | 112.7 | 104.7 |
-| Phase margin, unity-feedback reset phase, 2 pF (deg) | at least 45 | 67.3 | 76.0 | 61.0 |
+| Channel power, latch at 10 MHz, trim logic included (uW) | at most 470 | 160.3 | | |
+| Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 0.946 | 1.067 | 0.866 |
+| Phase margin, gain-4 loop, 2 pF (deg) | at least 55 | 106.6 | 112.6 | 104.6 |
+| Phase margin, unity-feedback reset phase, 2 pF (deg) | at least 45 | 67.1 | 75.8 | 60.8 |
 | Closed-loop gain | 3.96 to 4.04 | 3.992 | 3.993 | 3.991 |
-| Read noise at the column, estimate from .noise plus kT/C (uV rms) | at most 400 | 302 | 262 | 341 |
-| Op-amp offset in the loop after trim (mV) | at most 1 | | 0.011 to 0.256 | 0.003 to 0.416 |
-| Trim range less the offset before trim (mV) | at least 0 | | 11.16 to 16.60 | 18.04 to 23.26 |
-| Offset before trim, printed (mV) | | | 0.15 to 4.79 | 0.11 to 4.92 |
+| Read noise at the column, estimate from .noise plus kT/C (uV rms) | at most 400 | 302 | 262 | 340 |
+| Op-amp offset in the loop after trim (mV) | at most 1 | | 0.018 to 0.283 | 0.033 to 0.351 |
+| Trim range less the offset before trim (mV) | at least 0 | | 10.38 to 17.45 | 16.98 to 24.05 |
+| Offset before trim, printed (mV) | | | 0.02 to 6.74 | 0.06 to 6.86 |
 | Trim DAC range, each polarity (mV) | at least 12 | 19.93 | 15.96 | 22.73 |
 | Largest trim DAC step (mV) | at most 1 | 0.646 | 0.519 | 0.735 |
 | Bias within 2% after a 10 us supply ramp (us) | at most 5 | 0 | 0 | 0 |
-| Model against transistors, settled OUT (mV) | at most 2 | 0.080 | 0.017 | 0.206 |
+| Model against transistors, settled OUT, both gains (mV) | at most 2 | 0.079 | 0.017 | 0.187 |
 | Model INL over a 0.8 V span (%, stretch) | at most 0.05 | 0.0035 | 0.0021 | 0.0053 |
-| Gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00031 | 0.00031 |
+| Gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00031 | 0.00032 |
 | Trim logic bench failures, and unknown outputs after reset | 0 | 0 and 0 | | |
 | Trim logic setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 21.65 and 0.20 | | |
 | Trim logic routing violations | 0 | 0 | | |
@@ -60,12 +62,60 @@ greatest. `doc/datasheet.rst` has the same runs in full, with their curves.
 | Trim logic power through a row, clock gated (uW) | at most 5 | 0.141 | | |
 | Trim DAC range, at least 5 sigma of the offset (mV) | at least 15 | 19.93 | 15.96 | 22.73 |
 | Decision error of a 250 us calibration trial (uV) | at most 50 | 6.7 | 15.8 | 1.6 |
+| Gain-1 closed-loop gain, 0.64 V column step | 0.99 to 1.01 | 0.9994 | 0.9995 | 0.9993 |
+| Gain-1 whole-channel CDS gain, 0.8 V pixel step, with calibration | 0.99 to 1.01 | 0.9994 | 0.9994 | 0.9993 |
+| Gain-1 settling to 1 mV after a 0.8 V pixel step (us) | at most 1.5 | 0.849 | 1.021 | 0.729 |
+| Gain-1 phase margin, 2 pF, OUT at VCM to VCM + 0.8 V (deg) | at least 55 | 92.3 | 94.2 | 86.2 |
+| Gain-1 first row after a change from gain 4 | 0.99 to 1.01 | 0.9993 | | |
+| Gain-1 read noise, estimate (uV rms, stretch) | at most 400 | 435, missed | 368 | 490, missed |
+| Gain-1 gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00023 | 0.00024 |
+| Model CDS gain at a gain of 1, 0.8 V step | 0.99 to 1.01 | 0.9994 | 0.9995 | 0.9993 |
+| Op-amp DC gain into 2 pF (dB) | at least 70 | 75.6 | 78.0 | 73.2 |
+| Op-amp unity-gain frequency into 2 pF (MHz) | at least 25 | 34.5 | 31.6 | 40.7 |
+| Op-amp slew rate, slower edge of a 0.8 V step (V/us) | at least 7 | 14.1 | 9.6 | 20.2 |
+| Trimmed offset at -40 and 85 C, code found at 27 C (mV, stretch) | at most 1 | 0.19 to 1.06, 2 of 20 missed | | |
 
-The last four rows are the project's own. The logic rows are judged once: the bench runs in Icarus
-around the model with its tt parameters, and the flow times its own slow and fast corners. A bias
-time of 0 means that the bias current is already within 2% of its final value when the ramp ends.
-The trim logic draws 0.141 uW of the 160.4 uW, because its clock is gated off outside a search.
-`signoff/pending` is empty.
+The rows from the model's CDS gain at the 0.25 V step down are the project's own. The logic rows
+are judged once: the bench runs in Icarus around the model with its tt parameters, and the flow times
+its own slow and fast corners. A bias time of 0 means that the bias current is already within 2%
+of its final value when the ramp ends. The trim logic draws 0.141 uW of the 160.3 uW, because its
+clock is gated off outside a search.
+
+Two stretch rows are missed and printed. The read noise at a gain of 1 is 435 and 490 uV at tt and
+ff, against 400 uV. The first stage's load devices dominate it at a noise gain of 2, and the core
+is unchanged by the second gain setting. At the 0.8 V step that gain 1 is for, the photon shot
+noise is about 4 mV at the column. A trim code found at 27 C leaves 1.06 and 1.01 mV at -40 C in
+two of the 20 drift samples, which sets the recalibration rule under "Using the channel".
+`signoff/pending` lists only the conversion and the drawn front end, which are not built yet.
+
+### Margins against the last sign-off
+
+The second gain setting was added without a change to any signed-off row's limit. The table gives
+each signed-off row's worst figure at the three corners and the five crossings, on commit 37c51dc
+(the last sign-off, before the gain-1 setting) and on af0511d.
+
+| Row | Limit | Worst on 37c51dc | Worst on af0511d | Margin on af0511d |
+|---|---|---|---|---|
+| Whole-channel CDS gain | 3.96 to 4.04 | 3.989 | 3.989 | 0.029 |
+| Channel power (uW) | at most 470 | 160.4 | 160.3 | 309.7 |
+| Settling (us) | at most 1.5 | 1.205 | 1.206 | 0.294 |
+| Phase margin, gain-4 loop (deg) | at least 55 | 103.0 | 102.9 | 47.9 |
+| Phase margin, reset phase (deg) | at least 45 | 54.3 | 54.1 | 9.1 |
+| Closed-loop gain | 3.96 to 4.04 | 3.991 | 3.991 | 0.031 |
+| Read noise (uV rms, estimate) | at most 400 | 343 | 342 | 58 |
+| Offset after trim (mV) | at most 1 | 0.416 | 0.351 | 0.649 |
+| Trim range less the offset before trim (mV) | at least 0 | 11.16 | 10.38 | 10.38 |
+| Trim DAC range (mV) | at least 12 | 15.58 | 15.58 | 3.58 |
+| Largest trim DAC step (mV) | at most 1 | 0.741 | 0.741 | 0.259 |
+| Bias start-up (us) | at most 5 | 0 | 0 | 5 |
+| Model agreement (mV) | at most 2 | 0.206 | 0.187 | 1.813 |
+| Trim logic slack, setup and hold (ns) | at least 0 | 21.65 and 0.20 | 21.65 and 0.20 | 0.20 |
+| Calibration decision error (uV) | at most 50 | 15.8 | 15.8 | 34.2 |
+
+Settling at ss went from 1.051 to 1.067 us because the bench photodiode's charge grew from 1.95 to
+1.98 fC, so that its column step stays within 5% of 0.25 V at every crossing. With 1.95 fC the new
+sampler settles in 1.051 us at ss, as before. The offset rows move because the sampler's new
+devices take their own mismatch draws, so each seed gives another sample.
 
 The five crossings of the specification's ranges (`signoff/kaycol_crossings.toml`) hold the short
 rows at the same limits. Their worst figures are below; every row is met.
@@ -73,41 +123,60 @@ rows at the same limits. Their worst figures are below; every row is met.
 | Row | Worst | Where |
 |---|---|---|
 | Whole-channel CDS gain | 3.989 | ss, 1.62 V, 3.0 V, 85 C, high passives |
-| Settling (us) | 1.205 | ss, 1.62 V, 3.0 V, 85 C, high passives |
-| Phase margin, gain-4 loop (deg) | 103.0 | ff, 1.98 V, 3.6 V, -40 C, low passives |
-| Phase margin, reset phase (deg) | 54.3 | ff, 1.98 V, 3.6 V, -40 C, low passives |
+| Settling (us) | 1.206 | ss, 1.62 V, 3.0 V, 85 C, high passives |
+| Phase margin, gain-4 loop (deg) | 102.9 | ff, 1.98 V, 3.6 V, -40 C, low passives |
+| Phase margin, reset phase (deg) | 54.1 | ff, 1.98 V, 3.6 V, -40 C, low passives |
 | Closed-loop gain | 3.991 | ff, 1.62 V, 3.0 V, 85 C, low passives |
-| Read noise (uV rms, estimate) | 343 | ff, 1.62 V, 3.0 V, 85 C, low passives |
+| Read noise (uV rms, estimate) | 342 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 | Trim DAC range (mV) | 15.58 | ff, 1.98 V, 3.6 V, -40 C, low passives |
 | Largest trim DAC step (mV) | 0.741 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 | Bias start-up (us) | 0 | every crossing |
 | Calibration decision error (uV) | 12.0 | ff, 1.98 V, 3.0 V, 85 C, high passives |
+| Gain-1 closed-loop gain | 0.9993 | ff, 1.62 V, 3.0 V, 85 C, low passives |
+| Gain-1 settling (us) | 1.024 | ff, 1.98 V, 3.0 V, 85 C, high passives |
+| Gain-1 phase margin (deg) | 76.5 | ss, 1.62 V, 3.0 V, -40 C, low passives, OUT at VCM |
 
 The core's layout (`signoff/kaycol_core.toml`) passes DRC (the kit's KLayout deck and Magic's full
 rules) and LVS (netgen), and its trim DAC, extracted and alone with IBCOL into a bench source, has
 a largest step of 0.646, 0.519 and 0.735 mV at tt, ss and ff. The core is a strip of 58.0 um by
-194.6 um (11,286 um2): the trim DAC at the bottom, the op-amp above it and the bias on top.
+194.6 um (11,286 um2): the trim DAC at the bottom, the op-amp above it and the bias on top. The
+sampler, with its gain-1 units, is still a schematic.
 
 The 100-sample mismatch runs of the trim bench at ss and ff, outside CI, are recorded in
-`doc/long_runs.rst`. Every sample meets the offset rows there, with 0.47 mV after trim at worst.
+`doc/long_runs.rst`. In the run on af0511d every sample meets the offset rows, with 0.44 mV after
+trim at worst.
 
 ## Using the channel
 
-| Mode | Scol | Srst | Scal (CAL) | Op-amp | Latch clock |
-|---|---|---|---|---|---|
-| Power-up | open | closed | open | unity feedback | idle |
-| Calibration | open | open | closed | open loop, inputs at VCM | 2 kHz, one decision a clock |
-| Row reset | closed | closed | open | unity feedback, OUT = VCM + Vos | 10 MHz |
-| Amplify | closed | open | open | gain of -4 | 10 MHz |
+| Mode | GAIN | Scol | Srst | Scal (CAL) | Op-amp | Latch clock |
+|---|---|---|---|---|---|---|
+| Power-up | either | open | closed | open | unity feedback | idle |
+| Calibration | either | open | open | closed | open loop, inputs at VCM | 2 kHz, one decision a clock |
+| Row reset | either | closed | closed | open | unity feedback, OUT = VCM + Vos | 10 MHz |
+| Amplify, gain 4 | low | closed | open | open | gain of -4, Cf = Cu | 10 MHz |
+| Amplify, gain 1 | high | closed | open | open | gain of -1, Cf = 4Cu | 10 MHz |
 
 A rising START, sampled on a falling clock edge, raises CAL and starts a search at code 0. The
 search keeps each trial bit that leaves Q at 0 and ends after 7 falling edges (3.5 ms at 2 kHz),
 when CAL falls and DONE rises. Keep Scol and Srst open while CAL is high. The logic's clock is
 gated off outside a search, so raise START while CLK is low: a START that rises while CLK is high
-is seen one falling edge later. The code then holds
-until the next START or reset. The trim step follows nkT/q while the pair's offset does not, so
-you must calibrate again (a new rising START) after the die temperature has moved by 3 C since the
-last calibration.
+is seen one falling edge later, and the search then runs as usual. The code then holds until the
+next START or reset.
+
+GAIN is static and sits on the core supply. Change it only between rows: the change takes effect
+at the next reset phase, when Srst closes and discharges every unit connected to Cf. At a gain of
+4 the three gain-1 units are disconnected from INN and OUT, with both of their plates held at
+VCM, so they carry no charge into the first row after a change. The loop offset is taken with Srst
+closed, where Cf is shorted in either setting, so one calibration serves both gains. A
+calibration at a gain of 1 works too, with a longer trial time constant: in the loop bench's
+gain-1 runs on af0511d its decision error is 41 uV at worst (ss, 1.62 V, 85 C), against 16 uV at
+a gain of 4 and the 50 uV of the project's row.
+
+The trim step follows nkT/q while the pair's offset does not, so the trimmed offset drifts in
+proportion to the code. You must calibrate again (a new rising START) after the die temperature
+has moved by 15 C since the last calibration. The datasheet derives this from the drift runs
+of af0511d: a column with 15 mV of offset before trim reaches 1 mV after about 16 C of
+cooling or 17 C of warming.
 
 After power-up, the bias current is within 2% of its final value by the end of a 10 us supply
 ramp, but the column sink current follows its gate filter (4 MOhm and 3.3 pF, about 14 us), so
@@ -115,25 +184,31 @@ allow 100 us before the first row. The calibration covers this.
 
 In a row, SEL and RSTB are active and Srst is closed. RSTB releases at 1.0 us, Srst opens at
 1.55 us, and TX pulses for 200 ns at 1.6 us. OUT is valid 1.5 us after the TX rising edge, at
-VCM + 4 (Vreset - Vsignal).
+VCM + 4 (Vreset - Vsignal) at a gain of 4 and VCM + (Vreset - Vsignal) at a gain of 1.
 
-| Level | Value |
-|---|---|
-| VCM (bench reference through 1 kOhm) | 0.35 V |
-| VREF (bench reference through 1 kOhm) | VDD/2 |
-| OUT span | VCM to VCM + 1.0 V |
-| Column wire (bench model) | 2 kOhm, 2 pF |
-| Load on OUT | 2 pF |
+| Level | Gain 4 | Gain 1 |
+|---|---|---|
+| VCM (bench reference through 1 kOhm) | 0.35 V | 0.35 V |
+| VREF (bench reference through 1 kOhm) | VDD/2 | VDD/2 |
+| Largest pixel step | 0.25 V | 0.8 V |
+| OUT span | VCM to VCM + 1.0 V | VCM to VCM + 0.8 V |
+| Column wire (bench model) | 2 kOhm, 2 pF | 2 kOhm, 2 pF |
+| Load on OUT | 2 pF | 2 pF |
+| Bench photodiode, charge of the largest step | 1 um2, 1.98 fC | 4 um2, 6.3 fC |
+
+Every pixel-driven bench prints the photodiode's lowest voltage and the column step, and fails when
+the photodiode goes below 0 V or the step falls more than 5% short of its nominal size.
 
 ## Model
 
-`model/kaycol_model.sv` is a real-number model of the channel from the column to OUT. In the
-amplify phase it solves the charge balance on INN with the op-amp's large-signal DC transfer
-Vin(OUT), so that its gain is the chord gain from the reset level:
+`model/kaycol_model.sv` is a real-number model of the channel from the column to OUT, with GAIN
+as an input. In the amplify phase it solves the charge balance on INN with the op-amp's
+large-signal DC transfer Vin(OUT), so that its gain is the chord gain from the reset level:
 
     OUT - OUT0 = (Cs/Cf) (Vreset - Vsignal) - (1 + (Cs + Cin)/Cf) (Vin(OUT) - Vin(OUT0))
 
-OUT0 is the unity-feedback level at the code in use. With CAL high the model runs open loop with
+OUT0 is the unity-feedback level at the code in use. Cf and Cin are those of the gain setting,
+which the model holds from the start of the amplify phase. With CAL high the model runs open loop with
 INN at VCM: OUT moves toward the level that the offset at the code, less the half-step shift,
 sets on the same transfer, with the calibration trial's time constant, and Q is the sign of OUT
 against VREF at each rising strobe.
@@ -145,31 +220,36 @@ through `scripts/model_params.py`:
 |---|---|
 | Vin(OUT) | DC sweep of the core with INP at VCM and OUT shifted onto INN, 20 mV steps |
 | Offset at each code, and the half-step shift under CAL | dac bench, and the core as a follower with CAL high |
-| Cs, Cf, Cin | AC charge into INN of the sampler and core in the amplify phase |
+| Cs, and Cf and Cin in both settings | AC charge into INN of the sampler and core in the amplify phase, GAIN low and high |
 | Trial time constant | open-loop pole of the sampler and core with OUT at VREF |
 
 The model bench (`scripts/model_bench.py`) compares the model with a transistor readout of the
-sampler and core at column steps of 0.05, 0.15 and 0.25 V. The difference is nearly the same at
-every step (0.08 mV at tt and 0.21 mV at ff in the run on 37c51dc), which points to the reset level OUT0, where the model
-has no term for the charge that Srst injects as it opens.
+sampler and core at column steps of 0.05, 0.15 and 0.25 V at a gain of 4, and of 0.2, 0.5 and
+0.8 V at a gain of 1. It prints agree_mv over both settings, and the model's gain at each. In the
+run on af0511d the gain-4 difference is 0.079, 0.017 and 0.187 mV at tt, ss and ff, and the gain-1
+difference 0.011, 0.007 and 0.020 mV. The gain-4 difference is nearly the same at every step, which
+points to the reset level OUT0, where the model has no term for the charge that Srst injects as it
+opens. That charge lands on one unit of Cf at a gain of 4 and on four at a gain of 1.
 
 ## Trim logic
 
 `rtl/kaycol_trimlogic.sv` holds the search (`kaycol_sar`) and the decoder (`kaycol_trimdec`). The
 search's 15 registers clock on the falling edge of a gated clock. The kit's clock gate
 (sky130_fd_sc_hd__dlclkp_1) passes CLK only while CAL is high or START has changed since the last
-edge, so the logic draws 0.141 uW through a row at 10 MHz in the run on 37c51dc.
+edge, so the logic draws 0.141 uW through a row at 10 MHz in the run on af0511d.
 
 `tb/kaycol_trimlogic_tb.sv` runs the logic around the model in calibration mode with its tt
-parameters. It searches 379 offsets across and beyond the trim range, among them offsets just
+parameters. It searches 396 offsets across and beyond the trim range, among them offsets just
 either side of each of the 63 decision boundaries, and checks the code found against the model's
 own decisions and against the nearest code (either neighbour within 0.25 mV of the midpoint). It
 also checks one decision a clock, CAL and DONE, the decoder at all 64 codes, a second START after
-DONE and a reset in the middle of a search. Its reset test fails on any unknown or floating output
-after reset.
+DONE and a reset in the middle of a search. Fifteen of the searches raise START while CLK is high,
+and check that CAL rises at the second falling edge, not the first, and that the search then ends
+as usual. Its reset test fails on any unknown or floating output after reset. In the run on
+af0511d it made 22,625 checks with no failure.
 
 `make flow` takes the logic through the stock OpenROAD flow on sky130hd (`flow/config.mk`), with a
-10 MHz clock and a 5% derate, repaired at the slow and fast corners. In the run on 37c51dc the
+10 MHz clock and a 5% derate, repaired at the slow and fast corners. In the run on af0511d the
 result is 92 cells on a 50 um square. `scripts/gates_spice.py` types the routed netlist out as a subcircuit of the kit's
 standard cells with each net's routed capacitance, which the channel bench runs from its own
 supply source. The trim bench's mismatch runs keep the logic co-simulated in Icarus.
@@ -197,7 +277,7 @@ Install what the checks need, build everything from source, sign off every confi
 | `make layout` | draws the core with `layout/kaycol_core.tcl` in batch Magic into `build/layout/kaycol_core.gds` |
 | `make rtl` | compiles the trim logic with the kit's cell models for co-simulation |
 | `make flow` | takes the trim logic through the stock OpenROAD flow on sky130hd into `build/flow/`, and types the routed gates out as a SPICE subcircuit of the kit's standard cells |
-| `make mismatch` | runs the trim bench over 100 mismatch samples at ss and ff (about 8 minutes on 8 cores) |
+| `make mismatch` | runs the trim bench over 100 mismatch samples at ss and ff (about 6 minutes on 8 cores) |
 | `make datasheet` | writes `doc/datasheet.rst`, its curves and the layout picture from the last sign-off runs, or from the recorded runs that `DATASHEET_FLAGS` names |
 | `make schematics` | rewrites the trim DAC's regular array from `xschem/gen_trimdac.py` |
 
