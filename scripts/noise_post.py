@@ -36,8 +36,8 @@ def read_values(path):
     return values
 
 
-def read_columns(path):
-    """Frequency and magnitude pairs as ngspice's wrdata writes them."""
+def read_columns(path, columns=(0, 1), strict=True):
+    """Rows of the given columns of a wrdata file; the first column is the scale, which must rise."""
     if not path.is_file():
         raise Bad(f"{path.name} is missing")
     rows = []
@@ -46,14 +46,13 @@ def read_columns(path):
         if not words:
             continue
         try:
-            frequency, magnitude = float(words[0]), float(words[1])
+            rows.append(tuple(float(words[column]) for column in columns))
         except (ValueError, IndexError):
             raise Bad(f"{path.name}:{number}: cannot read '{line.strip()}'") from None
-        rows.append((frequency, magnitude))
     if len(rows) < 2:
         raise Bad(f"{path.name} has fewer than two points")
-    if any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
-        raise Bad(f"{path.name}: frequencies do not rise")
+    if any(b[0] < a[0] or (strict and b[0] == a[0]) for a, b in zip(rows, rows[1:])):
+        raise Bad(f"{path.name}: the scale does not rise")
     return rows
 
 

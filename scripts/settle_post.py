@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from noise_post import Bad, read_values  # noqa: E402
+from noise_post import Bad, read_columns, read_values  # noqa: E402
 
 BAND = 1e-3
 SHORT = 0.95
@@ -26,22 +26,7 @@ def read_row(path):
 
 def read_wave(path):
     """Time, OUT, column and photodiode from a wrdata file of v(out) v(col) v(pd)."""
-    if not path.is_file():
-        raise Bad(f"{path.name} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            rows.append((float(words[0]), float(words[1]), float(words[3]), float(words[5])))
-        except (ValueError, IndexError):
-            raise Bad(f"{path.name}:{number}: cannot read '{line.strip()}'") from None
-    if len(rows) < 2:
-        raise Bad(f"{path.name} has fewer than two points")
-    if any(b[0] < a[0] for a, b in zip(rows, rows[1:])):
-        raise Bad(f"{path.name}: time does not rise")
-    return rows
+    return read_columns(path, (0, 1, 3, 5), strict=False)
 
 
 def value_at(rows, column, when):

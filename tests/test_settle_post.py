@@ -116,3 +116,10 @@ def test_missing_and_garbled_fail(tmp_path):
 def test_run_shorter_than_row_fails():
     with pytest.raises(settle_post.Bad):
         settle_post.settle(ROW, wave(exponential(0.35, 1.35, 50e-9), end=6.0e-6))
+
+
+def test_time_going_back_fails(tmp_path):
+    rows = wave(exponential(0.35, 1.35, 50e-9))
+    rows[500], rows[501] = rows[501], rows[500]
+    write(tmp_path, rows)
+    assert settle_post.main(["--dir", str(tmp_path)]) == 1
