@@ -8,7 +8,7 @@
 .param trow2 = 12u
 .param tgain = 10.5u
 .csparam trow2c = {trow2}
-.csparam tend = {trow2 + 5u}
+.csparam tend = {trow2 + 21.7u}
 
 * Supplies
 vdd vdd 0 {vdd}
@@ -50,11 +50,11 @@ set num_threads = 1
 tran 1n $&tend 0 5n
 let t0 = trow2c
 
-* Gain of the second row: one strobe period before the step, and after it has settled
+* Gain of the second row: before the step, and one strobe period 20 us after TX, where OUT has stopped
 let tb1 = t0 + 1.555u
 let tb2 = t0 + 1.595u
-let ta1 = t0 + 4.45u
-let ta2 = t0 + 4.55u
+let ta1 = t0 + 21.55u
+let ta2 = t0 + 21.65u
 meas tran out_before avg v(out) from = $&tb1 to = $&tb2
 meas tran col_before avg v(col) from = $&tb1 to = $&tb2
 meas tran out_after avg v(out) from = $&ta1 to = $&ta2

@@ -12,7 +12,7 @@
 .param trow = {tsettle + 20u}
 .csparam tsettlec = {tsettle}
 .csparam trowc = {trow}
-.csparam tend = {trow + 5u}
+.csparam tend = {trow + 21.7u}
 .csparam vddc = {vdd}
 .csparam vstepnomc = {vstepnom}
 
@@ -73,11 +73,11 @@ if lb2 > vhalf
 end
 let code = units - 32
 
-* CDS gain: one strobe period before the step, and after it has settled
+* CDS gain: before the step, and one strobe period 20 us after TX, where the settle bench shows OUT stopped
 let tb1 = t0 + 1.555u
 let tb2 = t0 + 1.595u
-let ta1 = t0 + 4.45u
-let ta2 = t0 + 4.55u
+let ta1 = t0 + 21.55u
+let ta2 = t0 + 21.65u
 meas tran out_before avg v(out) from = $&tb1 to = $&tb2
 meas tran col_before avg v(col) from = $&tb1 to = $&tb2
 meas tran out_after avg v(out) from = $&ta1 to = $&ta2

@@ -58,6 +58,11 @@ meas ac vdd_to_out_1meg_db find gain_db at = 1meg
 wrdata psrr_vdd.txt gain_db
 alter vdd acmag = 0
 
+* Weight by CDS over the row's 1.55 us between Srst opening and the reading
+let vdd_cds_10k_db = vdd_to_out_10k_db + db(2 * abs(sin(pi * 10k * 1.55u)))
+let vdd_cds_1meg_db = vdd_to_out_1meg_db + db(2 * abs(sin(pi * 1meg * 1.55u)))
+print vdd_cds_10k_db vdd_cds_1meg_db
+
 * Pixel supply to OUT
 alter vddpix acmag = 1
 ac dec 20 1k 10meg
@@ -66,5 +71,8 @@ meas ac vddpix_to_out_10k_db find gain_db at = 10k
 meas ac vddpix_to_out_1meg_db find gain_db at = 1meg
 wrdata psrr_vddpix.txt gain_db
 alter vddpix acmag = 0
+let vddpix_cds_10k_db = vddpix_to_out_10k_db + db(2 * abs(sin(pi * 10k * 1.55u)))
+let vddpix_cds_1meg_db = vddpix_to_out_1meg_db + db(2 * abs(sin(pi * 1meg * 1.55u)))
+print vddpix_cds_10k_db vddpix_cds_1meg_db
 .endc
 .end

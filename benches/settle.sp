@@ -8,9 +8,12 @@
 .include include/rowclock.inc
 .param trow = 5u
 .csparam ttx = {trow + 1.6u}
-.csparam tend = {trow + 6u}
+.csparam tstrobe = {trow}
 .csparam gainnomc = {gainnom}
 .csparam vstepnomc = {vstepnom}
+
+* Hold the row 22 us past TX, so that the final value is taken where OUT has stopped
+.csparam tend = {trow + 1.6u + 22u}
 
 * Supplies
 vdd vdd 0 {vdd}
@@ -28,12 +31,14 @@ xch vdd vddpix 0 pd tx rstb sel pix col vcm vref scol scolb srst cal clk
 set num_threads = 1
 tran 1n $&tend 0 5n
 
-* Hand the row to the post script, which finds the last exit from the 1 mV band
+* Hand the row and the strobe timing to the post script, which averages OUT over each strobe period
 let ttx_us = 1e6 * ttx
 let tpd_us = 1e6 * (ttx - 1.15u)
 let gain_nominal = gainnomc
 let step_nominal_mv = 1e3 * vstepnomc
-print ttx_us tpd_us gain_nominal step_nominal_mv > settle_row.txt
+let tstrobe_us = 1e6 * tstrobe
+let strobe_ns = 100
+print ttx_us tpd_us gain_nominal step_nominal_mv tstrobe_us strobe_ns > settle_row.txt
 wrdata settle_wave.txt v(out) v(col) v(pd)
 .endc
 .end

@@ -119,6 +119,54 @@ Second gain setting
   to the code. The datasheet's recalibration rule is derived from these runs and replaces the
   3 C rule of the first estimate, which was far too strict.
 
+Column settling
+---------------
+
+- The settle bench took its final value 4.4 us after TX, inside a slow tail, and the settling row
+  passed on that window. Held to 22 us after TX, the column of af0511d settles to 1 mV of its
+  final value in 6.1 us at tt (gain 4) and OUT moves by 0.63 to 1.11 mV from 2 to 12 us after TX.
+  Each column step coupled through the sinks' gate-drain capacitance into their gate filter
+  (4 MOhm and 3.3 pF), and the column current came back with the filter's 13 us time constant.
+  Cascodes now hold the sinks' drains still, and the settle bench takes its final value 22 us
+  after TX and fails while OUT still moves.
+- With the cascodes alone, OUT still moved by 0.26 mV from 2 to 12 us after TX at tt. The core's
+  IBCOL dips by about 4% for 0.4 us after each OUT step, because the step couples into VBP, and
+  the filter turned the charge of that dip into a 13 us tail. A linear filter keeps the dip's
+  charge whatever its time constant, so the filter was made slower instead: about 10 pF of
+  thin-oxide gate under the MIM capacitor, 13 pF in all, 53 us. The change from 2 to 12 us is
+  now 0.045 mV at tt and 0.13 mV at ff.
+- At ff and 85 C OUT droops by about 0.0075 mV/us at a gain of 4 after the column has stopped,
+  from the leakage of Srst onto one unit of Cf. It is about half of the out_creep figure at ff.
+- At ss, 1.62 V, 3.0 V, 85 C, high passives, the settling row (1.80 us) and out_creep
+  (0.43 mV) are missed at a gain of 4. The bench pixel's floating diffusion leaks 85 fA through
+  the TX drain junction at 85 C, and the reset PMOS returns only 13 fA at ss (82 fA at ff), so FD
+  falls by about 11 uV/us and OUT rises by 0.036 mV/us. The final value 22 us after TX then lies
+  0.8 mV above OUT at 1.5 us. With that leakage returned (the third attempt below) out_creep is
+  0.028 mV there, so the column itself has stopped. Three attempts are recorded, each run at that
+  crossing with the settle bench of this revision:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - Settling (us)
+       - out_creep (mV)
+     * - Cascodes, 3.3 pF filter
+       - 5.60
+       - 0.583
+     * - Cascodes, 13 pF filter (the design)
+       - 1.80
+       - 0.427
+     * - As the design, reset PMOS at L = 0.5 to return more of the FD leakage
+       - 1.14
+       - 0.028
+
+  The third attempt meets both rows at that crossing, but the shorter PMOS leaks far more at ff,
+  and at ff, 1.98 V, 3.0 V, 85 C, high passives OUT then still moves by 1.85 mV over the last
+  2 us. The PMOS's off current moves by about 6 times from ss to ff while the junction's does
+  not, so no size of it balances FD at both, and the pixel keeps L = 1. The rows stay open in
+  signoff/pending until the pixel's floating diffusion is designed with its leakage in view.
+
 Latch and logic
 ---------------
 

@@ -37,6 +37,11 @@ OPAMP_ROWS = [("opamp_dc_gain", "DC gain (dB)"), ("opamp_ugf", "Unity-gain frequ
               ("opamp_slew", "Slew rate (V/us)")]
 PSRR_ROWS = [("psrr_vdd_10k", "VDD, 10 kHz"), ("psrr_vdd_1meg", "VDD, 1 MHz"),
              ("psrr_vddpix_10k", "VDDPIX, 10 kHz"), ("psrr_vddpix_1meg", "VDDPIX, 1 MHz")]
+PSRR_CDS_ROWS = [("psrr_cds_vdd_10k", "VDD, 10 kHz"), ("psrr_cds_vdd_1meg", "VDD, 1 MHz"),
+                 ("psrr_cds_vddpix_10k", "VDDPIX, 10 kHz"), ("psrr_cds_vddpix_1meg", "VDDPIX, 1 MHz")]
+PIXEL_ROWS = [("pixel_dark_step", "Column step of a dark row (mV)")]
+# The channel bench holds its row until 20 us after TX
+ROW_US = 21.7
 DRIFT_FIGURES = ["code27", "vos27_mv", "vos_cold_mv", "vos_hot_mv", "step27_mv"]
 COLD, HOT, ROOM = -40.0, 85.0, 27.0
 WORST_UNTRIMMED_MV = 15.0
@@ -585,7 +590,7 @@ def plot_dac(spec, folder, stamp):
 
 def plot_row(spec, folder, stamp):
     time, out, col = read_columns(spec / "channel/tt/channel_row.txt", 2)
-    start = max(time) - 5e-6
+    start = max(time) - ROW_US * 1e-6
     keep = [i for i, t in enumerate(time) if t >= start]
     plt, figure, axis = new_figure()
     axis.plot([(time[i] - start) * 1e6 for i in keep], [out[i] for i in keep], label="OUT")
@@ -747,12 +752,20 @@ def write(output, images, run, signoff, model=None):
     heading(lines, "Supply rejection")
     lines += ["The psrr bench gives the gain from each supply to OUT in the amplify phase at a gain of 4, with the",
               "pixel selected, the column load, sampler, extracted core and latch, and OUT closed to INN at DC only.",
-              "The control lines come from quiet sources, so ripple on them is not included. This is the",
-              "continuous-time gain of the amplify phase: CDS removes ripple that is slow against the 1.55 us",
-              "between its two samples by a further factor of 2 sin(pi f 1.55 us), about 20 dB at 10 kHz, which",
-              "the table does not count. VDDPIX moves the floating diffusion through its capacitance, and the source",
-              "follower and the CDS gain carry that to OUT.", ""]
+              "The control lines come from quiet sources, so ripple on them is not included. VDDPIX moves the",
+              "floating diffusion through its capacitance, and the source follower and the CDS gain carry that to",
+              "OUT. The first table is the continuous-time gain of the amplify phase.", ""]
     corner_table(lines, "Supply to OUT (dB)", PSRR_ROWS, values)
+    lines += ["The CDS difference weights ripple by 2 sin(pi f T), with T = 1.55 us between Srst opening and",
+              "the reading 1.5 us after TX. The second table is the first times that weight, which is the gain",
+              "from each supply to the CDS result that you read.", ""]
+    corner_table(lines, "Supply to the CDS result (dB)", PSRR_CDS_ROWS, values)
+    heading(lines, "Bench pixel")
+    lines += ["The bench pixel's photodiode is a junction diode, not a pinned one, so TX keeps charging it from",
+              "the floating diffusion in subthreshold and a row with no signal charge still steps the column.",
+              "The memory bench gives that step for a dark row of a pixel after another pixel's row. It is the",
+              "bench pixel's own figure, not the column's.", ""]
+    corner_table(lines, "Figure", PIXEL_ROWS, values)
     heading(lines, "Temperature and recalibration")
     drift = signoff["drift"]
     fits, residual, step, allowed = drift_rule(drift)

@@ -4,63 +4,102 @@ K {}
 V {}
 S {}
 E {}
-T {KAYCOL column load} -120 -220 0 0 0.4 0.4 {}
-T {W=4 L=8: 2 uA at Vgs 1.0 to 1.2 V, W/L = 1/2 for low gm and noise current} -160 170 0 0 0.2 0.2 {}
-T {about 4 MOhm, no DC current: a 12 kHz pole with CF keeps bias noise,
-and output steps coupled into VBP, off the column} 120 -90 0 0 0.2 0.2 {}
-T {40x40 um, about 3.3 pF: filter cap of the sink gates} 120 170 0 0 0.2 0.2 {}
-T {five sink units as MREF, 10 uA: the row settles in 1.21 us at ss, 85 C, high passives} 240 -60 0 0 0.2 0.2 {}
-N 20 -100 20 -50 {lab=IBCOL}
-N -20 0 -20 -50 {lab=IBCOL}
-N -20 -50 20 -50 {lab=IBCOL}
-N 20 -50 20 -30 {lab=IBCOL}
-N 20 -50 100 -50 {lab=IBCOL}
-N 100 10 100 60 {lab=NG}
-N 100 60 160 60 {lab=NG}
-N 100 60 100 130 {lab=NG}
-N 100 130 240 130 {lab=NG}
-N 240 130 340 130 {lab=NG}
-N 340 130 440 130 {lab=NG}
-N 440 130 540 130 {lab=NG}
-N 540 130 640 130 {lab=NG}
-N 240 60 240 130 {lab=NG}
-N 340 60 340 130 {lab=NG}
-N 440 60 440 130 {lab=NG}
-N 540 60 540 130 {lab=NG}
-N 640 60 640 130 {lab=NG}
-N 280 30 280 0 {lab=COL}
-N 380 30 380 0 {lab=COL}
-N 480 30 480 0 {lab=COL}
-N 580 30 580 0 {lab=COL}
-N 680 30 680 0 {lab=COL}
-N 280 0 380 0 {lab=COL}
-N 380 0 480 0 {lab=COL}
-N 480 0 580 0 {lab=COL}
-N 580 0 680 0 {lab=COL}
-N 680 0 760 0 {lab=COL}
-C {iopin.sym} 760 0 0 0 {name=p0 lab=COL}
-C {iopin.sym} 20 -100 3 0 {name=p1 lab=IBCOL}
-C {iopin.sym} -100 -160 0 1 {name=p2 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MREF L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l2 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 100 -20 0 0 {name=RF W=0.35 L=4400 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 80 -20 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 100 130 0 0 {name=l4 lab=NG}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 90 0 0 {name=CF W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 160 120 0 1 {name=l5 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 60 0 0 {name=MSINK1 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 280 90 0 1 {name=l6 lab=VSS}
-C {lab_pin.sym} 280 60 0 1 {name=l7 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 60 0 0 {name=MSINK2 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 380 90 0 1 {name=l8 lab=VSS}
-C {lab_pin.sym} 380 60 0 1 {name=l9 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 60 0 0 {name=MSINK3 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 480 90 0 1 {name=l10 lab=VSS}
-C {lab_pin.sym} 480 60 0 1 {name=l11 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 60 0 0 {name=MSINK4 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 580 90 0 1 {name=l12 lab=VSS}
-C {lab_pin.sym} 580 60 0 1 {name=l13 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 60 0 0 {name=MSINK5 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 680 90 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 680 60 0 1 {name=l15 lab=VSS}
+T {KAYCOL column load} -120 -320 0 0 0.4 0.4 {}
+T {RC about 190 kOhm: IBCOL times RC lifts the
+cascode gate, so the sinks' drains sit at 0.27 V (ss) to 0.50 V (ff)} -200 -110 0 0 0.2 0.2 {}
+T {MRC copies one cascode, so MREF's drain
+sits at the sinks' drain level} 140 -120 0 0 0.2 0.2 {}
+T {MREF is one sink unit, a 2 uA diode through MRC} 140 90 0 0 0.2 0.2 {}
+T {RF about 4 MOhm, no DC current} 180 -160 0 0 0.2 0.2 {}
+T {CF 40x40 um MIM over MCF, a thin-oxide gate of about 10 pF: the 13 pF filter
+keeps bias noise off the column and spreads the charge of IBCOL's dip at each OUT step over 53 us} 280 110 0 0 0.2 0.2 {}
+T {sinks W=4 L=8: 2 uA each, W/L = 1/2 for low gm and noise current;
+five units, about 8 uA at tt, which sets how fast the column falls} 540 130 0 0 0.2 0.2 {}
+T {cascodes W=4 L=1, one a sink, in weak inversion so COL can fall to 0.65 V;
+they hold the sinks' drains still, so a column step no longer kicks the sink gates} 540 -160 0 0 0.2 0.2 {}
+T {estimated wire loads} 1160 70 0 0 0.2 0.2 {}
+C {iopin.sym} 1000 -240 0 0 {name=p0 lab=COL}
+C {iopin.sym} -100 -240 0 1 {name=p1 lab=IBCOL}
+C {iopin.sym} -100 -270 0 1 {name=p2 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 -140 0 0 {name=RC W=0.35 L=185 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -170 0 0 {name=l1 lab=IBCOL}
+C {lab_pin.sym} 0 -110 0 0 {name=l2 lab=NR}
+C {lab_pin.sym} -20 -140 0 0 {name=l3 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -60 0 0 {name=MRC L=1 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 120 -90 0 1 {name=l4 lab=NR}
+C {lab_pin.sym} 80 -60 0 0 {name=l5 lab=IBCOL}
+C {lab_pin.sym} 120 -30 0 1 {name=l6 lab=Y}
+C {lab_pin.sym} 120 -60 0 1 {name=l7 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 40 0 0 {name=MREF L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 120 10 0 1 {name=l8 lab=Y}
+C {lab_pin.sym} 80 40 0 0 {name=l9 lab=NR}
+C {lab_pin.sym} 120 70 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 120 40 0 1 {name=l11 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 -60 0 0 {name=RF W=0.35 L=4400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 -90 0 1 {name=l12 lab=NR}
+C {lab_pin.sym} 240 -30 0 1 {name=l13 lab=NG}
+C {lab_pin.sym} 220 -60 0 0 {name=l14 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 20 0 0 {name=CF W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 320 -10 0 1 {name=l15 lab=NG}
+C {lab_pin.sym} 320 50 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 420 20 0 0 {name=MCF L=10 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 -10 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 400 20 0 0 {name=l18 lab=NG}
+C {lab_pin.sym} 440 50 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 440 20 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -40 0 0 {name=MCAS1 L=1 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 580 -70 0 1 {name=l21 lab=COL}
+C {lab_pin.sym} 540 -40 0 0 {name=l22 lab=IBCOL}
+C {lab_pin.sym} 580 -10 0 1 {name=l23 lab=X}
+C {lab_pin.sym} 580 -40 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 -40 0 0 {name=MCAS2 L=1 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 700 -70 0 1 {name=l25 lab=COL}
+C {lab_pin.sym} 660 -40 0 0 {name=l26 lab=IBCOL}
+C {lab_pin.sym} 700 -10 0 1 {name=l27 lab=X}
+C {lab_pin.sym} 700 -40 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -40 0 0 {name=MCAS3 L=1 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -70 0 1 {name=l29 lab=COL}
+C {lab_pin.sym} 780 -40 0 0 {name=l30 lab=IBCOL}
+C {lab_pin.sym} 820 -10 0 1 {name=l31 lab=X}
+C {lab_pin.sym} 820 -40 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -40 0 0 {name=MCAS4 L=1 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 940 -70 0 1 {name=l33 lab=COL}
+C {lab_pin.sym} 900 -40 0 0 {name=l34 lab=IBCOL}
+C {lab_pin.sym} 940 -10 0 1 {name=l35 lab=X}
+C {lab_pin.sym} 940 -40 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 -40 0 0 {name=MCAS5 L=1 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1060 -70 0 1 {name=l37 lab=COL}
+C {lab_pin.sym} 1020 -40 0 0 {name=l38 lab=IBCOL}
+C {lab_pin.sym} 1060 -10 0 1 {name=l39 lab=X}
+C {lab_pin.sym} 1060 -40 0 1 {name=l40 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 60 0 0 {name=MSINK1 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 580 30 0 1 {name=l41 lab=X}
+C {lab_pin.sym} 540 60 0 0 {name=l42 lab=NG}
+C {lab_pin.sym} 580 90 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 580 60 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 60 0 0 {name=MSINK2 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 700 30 0 1 {name=l45 lab=X}
+C {lab_pin.sym} 660 60 0 0 {name=l46 lab=NG}
+C {lab_pin.sym} 700 90 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 700 60 0 1 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 60 0 0 {name=MSINK3 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 30 0 1 {name=l49 lab=X}
+C {lab_pin.sym} 780 60 0 0 {name=l50 lab=NG}
+C {lab_pin.sym} 820 90 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 820 60 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 60 0 0 {name=MSINK4 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 940 30 0 1 {name=l53 lab=X}
+C {lab_pin.sym} 900 60 0 0 {name=l54 lab=NG}
+C {lab_pin.sym} 940 90 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 940 60 0 1 {name=l56 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 60 0 0 {name=MSINK5 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1060 30 0 1 {name=l57 lab=X}
+C {lab_pin.sym} 1020 60 0 0 {name=l58 lab=NG}
+C {lab_pin.sym} 1060 90 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1060 60 0 1 {name=l60 lab=VSS}
+C {capa.sym} 1180 20 0 0 {name=CWX m=1 value=5f}
+C {lab_pin.sym} 1180 -10 0 1 {name=l61 lab=X}
+C {lab_pin.sym} 1180 50 0 1 {name=l62 lab=VSS}
+C {capa.sym} 1260 20 0 0 {name=CWB m=1 value=5f}
+C {lab_pin.sym} 1260 -10 0 1 {name=l63 lab=IBCOL}
+C {lab_pin.sym} 1260 50 0 1 {name=l64 lab=VSS}

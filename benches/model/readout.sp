@@ -3,7 +3,7 @@
 .include ../include/refs.inc
 .include ../include/gain.inc
 .param vcolumn = {vddpix - 1.6}
-.param period = 6u
+.param period = 22u
 
 * Pick the column steps of the gain setting
 * The steps are 0.05, 0.15 and 0.25 V at a gain of 4, and 0.2, 0.5 and 0.8 V at a gain of 1.
@@ -38,16 +38,16 @@ xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
 
 .control
 set num_threads = 1
-tran 2n 18u 0 10n
-let p = 6u
+tran 2n 66u 0 10n
+let p = 22u
 
 * Settled OUT and the column levels of readouts 1 to 3
 let n = 0
 foreach readout 1 2 3
   let tr1 = n * p + 1.45u
   let tr2 = n * p + 1.54u
-  let ts1 = n * p + 5.4u
-  let ts2 = n * p + 5.9u
+  let ts1 = n * p + 21.4u
+  let ts2 = n * p + 21.9u
   meas tran col_reset_$readout avg v(col) from = $&tr1 to = $&tr2
   meas tran col_signal_$readout avg v(col) from = $&ts1 to = $&ts2
   meas tran out_$readout avg v(out) from = $&ts1 to = $&ts2

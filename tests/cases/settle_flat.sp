@@ -8,14 +8,16 @@ vpd pd 0 1.2
 rpd pd 0 1k
 
 .control
-tran 10n 11u
+tran 10n 28.6u
 
 * Hand the row to the post script as the settle bench does
 let ttx_us = 6.6
 let tpd_us = 5.45
 let gain_nominal = 4
 let step_nominal_mv = 250
-print ttx_us tpd_us gain_nominal step_nominal_mv > settle_row.txt
+let tstrobe_us = 5
+let strobe_ns = 100
+print ttx_us tpd_us gain_nominal step_nominal_mv tstrobe_us strobe_ns > settle_row.txt
 wrdata settle_wave.txt v(out) v(col) v(pd)
 .endc
 .end
