@@ -7,8 +7,8 @@ line, a switched-capacitor CDS stage amplifies the difference between its reset 
 power-up, trims the op-amp's offset. The rows that name a gain of 1 or the gain-1 loop run with GAIN high,
 and the gain-1 phase margin is taken with OUT at VCM, VCM + 0.4 V and VCM + 0.8 V, so it shows a range.
 
-This page is written by scripts/datasheet.py on 2026-12-25 from the sign-off runs of
-af0511d on signoff/kaycol.toml, signoff/kaycol_crossings.toml and signoff/kaycol_core.toml.
+This page is written by scripts/datasheet.py on 2026-12-26 from the sign-off runs of
+1f7fae6 on signoff/kaycol.toml, signoff/kaycol_crossings.toml and signoff/kaycol_core.toml.
 The channel's benches simulate the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch.
 The From column of each table and the caption of each figure say what a figure was simulated on.
 A range gives the least and greatest of the mismatch samples. A blank cell is a corner at which the row
@@ -46,16 +46,16 @@ Specification rows
    * - Channel power, latch clocked at 10 MHz
      - at most 470
      - uW
-     - 160.3
+     - 159.8
      - 
      - 
      - extracted core, schematic front end
    * - Settling to 1 mV after a 0.25 V pixel step
      - at most 1.5
      - us
-     - 0.9459
-     - 1.067
-     - 0.8658
+     - 0.9261
+     - 1.051
+     - 0.8376
      - extracted core, schematic front end
    * - Phase margin, gain-4 loop, 2 pF load
      - at least 55
@@ -81,15 +81,15 @@ Specification rows
    * - Read noise at the column line (estimate from .noise plus kT/C)
      - at most 400
      - uV
-     - 301.8
-     - 262
-     - 340.2
+     - 301.4
+     - 262.7
+     - 338.8
      - extracted core, schematic front end
    * - Op-amp offset in the loop after trim
      - at most 1
      - mV
      - 
-     - 0.01762 to 0.2828
+     - 0.01764 to 0.2828
      - 0.03316 to 0.351
      - extracted core, schematic front end
    * - Trim range less the offset before trim
@@ -97,13 +97,13 @@ Specification rows
      - mV
      - 
      - 10.38 to 17.45
-     - 16.98 to 24.05
+     - 16.99 to 24.05
      - extracted core, schematic front end
    * - Op-amp offset in the loop before trim (printed) (stretch)
      - printed
      - mV
      - 
-     - 0.02306 to 6.744
+     - 0.02307 to 6.744
      - 0.06133 to 6.857
      - extracted core, schematic front end
    * - Trim DAC range, each polarity, input-referred
@@ -130,9 +130,9 @@ Specification rows
    * - Model against transistors, settled output
      - at most 2
      - mV
-     - 0.079
+     - 0.0787
      - 0.0168
-     - 0.1873
+     - 0.0714
      - extracted core, schematic front end
    * - INL over a 0.8 V output span, on the model (stretch)
      - at most 0.05
@@ -145,7 +145,7 @@ Specification rows
      - at most 0.001
      - 
      - 
-     - 0.0003129
+     - 0.0003126
      - 0.0003154
      - extracted core, schematic front end
    * - Self-checking bench failures
@@ -187,7 +187,7 @@ Specification rows
      - printed
      - mV
      - 
-     - 2.746
+     - 2.747
      - 2.777
      - extracted core, schematic front end
    * - Closed-loop gain at a gain of 1, 0.64 V column step
@@ -202,19 +202,26 @@ Specification rows
      - 
      - 0.9994
      - 0.9994
-     - 0.9993
+     - 0.9994
      - extracted core, schematic front end
    * - Settling to 1 mV after a 0.8 V pixel step at a gain of 1
      - at most 1.5
      - us
-     - 0.8486
-     - 1.02
-     - 0.7292
+     - 0.8334
+     - 1.014
+     - 0.7058
+     - extracted core, schematic front end
+   * - Largest change of OUT between 2 and 12 us after TX, strobe-period averages, both gains
+     - at most 0.25
+     - mV
+     - 0.01026 to 0.04551
+     - 0.00944 to 0.03948
+     - 0.02997 to 0.1349
      - extracted core, schematic front end
    * - Phase margin, gain-1 loop, 2 pF load, OUT at VCM, VCM + 0.4 V and VCM + 0.8 V
      - at least 55
      - deg
-     - 92.3 to 92.96
+     - 92.29 to 92.96
      - 94.23 to 98.93
      - 86.22 to 86.51
      - extracted core, schematic front end
@@ -228,9 +235,9 @@ Specification rows
    * - Read noise at the column line at a gain of 1 (estimate from .noise plus kT/C) (stretch)
      - at most 400
      - uV
-     - 434.5
-     - 367.7
-     - 490.4
+     - 433.9
+     - 367.9
+     - 489.1
      - extracted core, schematic front end
    * - Gain mismatch at a gain of 1, sigma over mean (stretch)
      - at most 0.001
@@ -238,6 +245,13 @@ Specification rows
      - 
      - 0.0002345
      - 0.0002385
+     - extracted core, schematic front end
+   * - Change of a dark row's CDS step on OUT after a 0.25 V row of another pixel on the column
+     - at most 0.25
+     - mV
+     - 0.0047
+     - 0.007
+     - 0.0031
      - extracted core, schematic front end
    * - Op-amp DC gain into 2 pF
      - at least 70
@@ -263,30 +277,65 @@ Specification rows
    * - Gain from VDD to OUT at 10 kHz, amplify phase (stretch)
      - printed
      - dB
-     - -22.31
-     - -23.88
-     - -20.34
+     - -29.66
+     - -31
+     - -27.47
      - extracted core, schematic front end
    * - Gain from VDD to OUT at 1 MHz, amplify phase (stretch)
      - printed
      - dB
-     - -43.46
-     - -36.11
-     - -43.65
+     - -44.73
+     - -45.89
+     - -50.22
      - extracted core, schematic front end
    * - Gain from VDDPIX to OUT at 10 kHz, amplify phase (stretch)
      - printed
      - dB
-     - -1.847
-     - -2.434
-     - -1.155
+     - -1.828
+     - -2.416
+     - -1.136
      - extracted core, schematic front end
    * - Gain from VDDPIX to OUT at 1 MHz, amplify phase (stretch)
      - printed
      - dB
-     - -3.702
-     - -4.9
-     - -2.553
+     - -3.719
+     - -4.929
+     - -2.558
+     - extracted core, schematic front end
+   * - Gain from VDD to the CDS difference at 10 kHz (stretch)
+     - printed
+     - dB
+     - -49.89
+     - -51.23
+     - -47.7
+     - extracted core, schematic front end
+   * - Gain from VDD to the CDS difference at 1 MHz (stretch)
+     - printed
+     - dB
+     - -38.82
+     - -39.98
+     - -44.3
+     - extracted core, schematic front end
+   * - Gain from VDDPIX to the CDS difference at 10 kHz (stretch)
+     - printed
+     - dB
+     - -22.06
+     - -22.65
+     - -21.37
+     - extracted core, schematic front end
+   * - Gain from VDDPIX to the CDS difference at 1 MHz (stretch)
+     - printed
+     - dB
+     - 2.194
+     - 0.9836
+     - 3.355
+     - extracted core, schematic front end
+   * - Column step of a dark row of the bench pixel, its junction photodiode charged through TX (stretch)
+     - printed
+     - mV
+     - 4.877
+     - 4.004
+     - 7.446
      - extracted core, schematic front end
    * - Largest trimmed offset at -40 and 85 C, code found at 27 C (stretch)
      - at most 1
@@ -294,6 +343,13 @@ Specification rows
      - 0.1852 to 1.062
      - 
      - 
+     - extracted core, schematic front end
+   * - Column current within 2% of its reset-level value down to this column level, column load alone
+     - at most 0.65
+     - V
+     - 0.3305
+     - 0.3
+     - 0.4158
      - extracted core, schematic front end
    * - Model CDS gain at the 0.25 V step
      - at least 3.96, at most 4.04
@@ -312,7 +368,7 @@ Specification rows
    * - Trim logic power through a row, clock gated
      - at most 5
      - uW
-     - 0.1412
+     - 0.1416
      - 
      - 
      - extracted core, schematic front end
@@ -361,11 +417,11 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Settling to 1 mV after a 0.25 V pixel step
      - at most 1.5
      - us
-     - 1.206
-     - 0.8659
-     - 0.8031
-     - 0.7627
-     - 1.205
+     - 1.803
+     - 0.841
+     - 0.7258
+     - 0.7153
+     - 1.207
      - extracted core, schematic front end
    * - Phase margin, gain-4 loop, 2 pF load
      - at least 55
@@ -379,8 +435,8 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Phase margin, unity-feedback reset phase, 2 pF load
      - at least 45
      - deg
-     - 77.3
-     - 62.82
+     - 77.29
+     - 62.81
      - 54.12
      - 63.07
      - 74.9
@@ -397,11 +453,11 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Read noise at the column line (estimate from .noise plus kT/C)
      - at most 400
      - uV
-     - 322
-     - 342.2
-     - 272.1
+     - 321.8
+     - 340.8
+     - 271.3
      - 289
-     - 313.8
+     - 313.4
      - extracted core, schematic front end
    * - Trim DAC range, each polarity, input-referred
      - at least 12
@@ -442,20 +498,38 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Settling to 1 mV after a 0.8 V pixel step at a gain of 1
      - at most 1.5
      - us
-     - 1.006
-     - 0.7126
-     - 0.7287
-     - 0.6681
-     - 1.024
+     - 1.014
+     - 0.7052
+     - 0.7039
+     - 0.6419
+     - 1.017
+     - extracted core, schematic front end
+   * - Largest change of OUT between 2 and 12 us after TX, strobe-period averages, both gains
+     - at most 0.25
+     - mV
+     - 0.1095 to 0.4268
+     - 0.02958 to 0.1245
+     - 0.01193 to 0.05295
+     - 0.01193 to 0.04845
+     - 0.02096 to 0.1029
      - extracted core, schematic front end
    * - Phase margin, gain-1 loop, 2 pF load, OUT at VCM, VCM + 0.4 V and VCM + 0.8 V
      - at least 55
      - deg
      - 94.61 to 96.79
      - 85.33 to 85.89
-     - 82.86 to 83.99
-     - 76.45 to 83.3
+     - 82.86 to 83.98
+     - 76.45 to 83.29
      - 99.18 to 101.6
+     - extracted core, schematic front end
+   * - Column current within 2% of its reset-level value down to this column level, column load alone
+     - at most 0.65
+     - V
+     - 0.3619
+     - 0.4023
+     - 0.3
+     - 0.3
+     - 0.3579
      - extracted core, schematic front end
    * - Trim DAC range, each polarity, at least 5 sigma of the offset before trim
      - at least 15
@@ -475,6 +549,8 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
      - 4.323
      - 11.97
      - extracted core, schematic front end
+
+A row missed at a crossing stays open in signoff/pending, with its reason.
 
 Core alone
 ----------
@@ -533,11 +609,9 @@ Supply rejection
 
 The psrr bench gives the gain from each supply to OUT in the amplify phase at a gain of 4, with the
 pixel selected, the column load, sampler, extracted core and latch, and OUT closed to INN at DC only.
-The control lines come from quiet sources, so ripple on them is not included. This is the
-continuous-time gain of the amplify phase: CDS removes ripple that is slow against the 1.55 us
-between its two samples by a further factor of 2 sin(pi f 1.55 us), about 20 dB at 10 kHz, which
-the table does not count. VDDPIX moves the floating diffusion through its capacitance, and the source
-follower and the CDS gain carry that to OUT.
+The control lines come from quiet sources, so ripple on them is not included. VDDPIX moves the
+floating diffusion through its capacitance, and the source follower and the CDS gain carry that to
+OUT. The first table is the continuous-time gain of the amplify phase.
 
 .. list-table::
    :header-rows: 1
@@ -547,21 +621,69 @@ follower and the CDS gain carry that to OUT.
      - ss
      - ff
    * - VDD, 10 kHz
-     - -22.31
-     - -23.88
-     - -20.34
+     - -29.66
+     - -31
+     - -27.47
    * - VDD, 1 MHz
-     - -43.46
-     - -36.11
-     - -43.65
+     - -44.73
+     - -45.89
+     - -50.22
    * - VDDPIX, 10 kHz
-     - -1.847
-     - -2.434
-     - -1.155
+     - -1.828
+     - -2.416
+     - -1.136
    * - VDDPIX, 1 MHz
-     - -3.702
-     - -4.9
-     - -2.553
+     - -3.719
+     - -4.929
+     - -2.558
+
+The CDS difference weights ripple by 2 sin(pi f T), with T = 1.55 us between Srst opening and
+the reading 1.5 us after TX. The second table is the first times that weight, which is the gain
+from each supply to the CDS result that you read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply to the CDS result (dB)
+     - tt
+     - ss
+     - ff
+   * - VDD, 10 kHz
+     - -49.89
+     - -51.23
+     - -47.7
+   * - VDD, 1 MHz
+     - -38.82
+     - -39.98
+     - -44.3
+   * - VDDPIX, 10 kHz
+     - -22.06
+     - -22.65
+     - -21.37
+   * - VDDPIX, 1 MHz
+     - 2.194
+     - 0.9836
+     - 3.355
+
+Bench pixel
+-----------
+
+The bench pixel's photodiode is a junction diode, not a pinned one, so TX keeps charging it from
+the floating diffusion in subthreshold and a row with no signal charge still steps the column.
+The memory bench gives that step for a dark row of a pixel after another pixel's row. It is the
+bench pixel's own figure, not the column's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Column step of a dark row (mV)
+     - 4.877
+     - 4.004
+     - 7.446
 
 Temperature and recalibration
 -----------------------------
@@ -601,7 +723,7 @@ feedback), each with 2 pF on OUT.
 
 .. figure:: img/loop_gain.png
 
-   Loop gain at tt, ss and ff. Run of af0511d, extracted core with the schematic sampler.
+   Loop gain at tt, ss and ff. Run of 1f7fae6, extracted core with the schematic sampler.
 
 Tracking of the nulling device
 ------------------------------
@@ -653,7 +775,7 @@ reference capacitor of Cc's size, so it includes the wiring capacitance on NZ.
 
 .. figure:: img/rz_gm7.png
 
-   gm7 and 1/Rz relative to tt, and Rz times gm7, at the corners (left of the line) and the crossings. Run of af0511d, extracted core.
+   gm7 and 1/Rz relative to tt, and Rz times gm7, at the corners (left of the line) and the crossings. Run of 1f7fae6, extracted core.
 
 Trim DAC
 --------
@@ -662,7 +784,7 @@ The offset in the loop is V(OUT) - V(VCM) at each forced code k, with the core a
 
 .. figure:: img/dac_transfer.png
 
-   Trim DAC transfer at tt, ss and ff. Run of af0511d, extracted core.
+   Trim DAC transfer at tt, ss and ff. Run of 1f7fae6, extracted core.
 
 Row readout
 -----------
@@ -672,7 +794,7 @@ source, through calibration and the row.
 
 .. figure:: img/channel_row.png
 
-   One row after calibration at tt. Run of af0511d, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch, and the routed trim logic on the kit's standard cells.
+   One row after calibration at tt. Run of 1f7fae6, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch, and the routed trim logic on the kit's standard cells.
 
 Read noise by device
 --------------------
@@ -692,77 +814,77 @@ part of the noise power.
      - ss (uV)
      - ff (uV)
    * - core nfet_01v8, gate trb, VSS to tra, 2 fingers
-     - 132.8 (19%)
-     - 116.3 (20%)
-     - 148.0 (19%)
+     - 132.7 (19%)
+     - 116.2 (20%)
+     - 147.9 (19%)
    * - pixel XMSF (nfet_g5v0d10v5)
-     - 127.1 (18%)
-     - 105.2 (16%)
-     - 147.3 (19%)
+     - 126.9 (18%)
+     - 105.1 (16%)
+     - 147.2 (19%)
    * - core nfet_01v8, gate trb, VSS to trb, 2 fingers
-     - 117.0 (15%)
-     - 98.6 (14%)
-     - 130.8 (15%)
+     - 116.9 (15%)
+     - 98.5 (14%)
+     - 130.7 (15%)
    * - core nfet_01v8, gate tra, OUT to VSS, 24 fingers
-     - 69.8 (5%)
+     - 69.9 (5%)
      - 60.4 (5%)
-     - 77.8 (5%)
+     - 77.9 (5%)
    * - core pfet_01v8, gate INN, trb to xota_tail, 24 fingers
      - 67.7 (5%)
      - 61.3 (5%)
      - 77.7 (5%)
-   * - colload XMSINK1 to XMSINK5 (nfet_g5v0d10v5)
-     - 63.3 (4%)
-     - 54.3 (4%)
-     - 72.1 (4%)
    * - bench RW4
      - 62.2 (4%)
      - 56.6 (5%)
      - 66.5 (4%)
+   * - colload XMSINK1 to XMSINK5 (nfet_g5v0d10v5)
+     - 57.1 (4%)
+     - 47.4 (3%)
+     - 66.5 (4%)
    * - core pfet_01v8, gate INP, tra to xota_tail, 24 fingers
-     - 55.0 (3%)
-     - 50.0 (4%)
+     - 54.9 (3%)
+     - 49.9 (4%)
      - 63.7 (4%)
    * - sampler XMCOLP (pfet_g5v0d10v5)
      - 48.9 (3%)
-     - 25.4 (1%)
-     - 59.3 (3%)
+     - 25.6 (1%)
+     - 59.4 (3%)
    * - core nfet_01v8_lvt, gate vbc, tra to xota_nz, 2 fingers
-     - 55.5 (3%)
+     - 55.6 (3%)
      - 53.5 (4%)
-     - 59.1 (3%)
-   * - sampler XMCOLN (nfet_g5v0d10v5) (4kT.gds)
-     - 50.8 (3%)
-     - 49.1 (4%)
-     - 55.7 (3%)
+     - 59.2 (3%)
    * - sampled kT/C on Cs and Cf
      - 50.9 (3%)
      - 44.9 (3%)
      - 55.6 (3%)
+   * - sampler XMCOLN (nfet_g5v0d10v5) (4kT.gds)
+     - 50.7 (3%)
+     - 49.0 (3%)
+     - 55.5 (3%)
    * - core pfet_01v8, gate vbp, OUT to VDD, 60 fingers
      - 41.7 (2%)
      - 39.1 (2%)
-     - 44.8 (2%)
+     - 44.9 (2%)
    * - core pfet_01v8, gate vbp, VDD to xota_tail, 12 fingers
      - 35.2 (1%)
      - 30.3 (1%)
      - 38.1 (1%)
    * - bench RVCM
      - 26.3 (1%)
-     - 22.9 (1%)
-     - 31.8 (1%)
-   * - 141 other devices
-     - 94.6 (10%)
-     - 86.0 (11%)
-     - 107.8 (10%)
+     - 22.8 (1%)
+     - 31.7 (1%)
+   * - 145 other devices
+     - 97.5 (10%)
+     - 92.3 (12%)
+     - 107.3 (10%)
    * - Read noise, estimate
-     - 301.8
-     - 262.0
-     - 340.2
+     - 301.4
+     - 262.7
+     - 338.8
 
 .. figure:: img/read_noise.png
 
-   The 10 largest shares at tt, ss and ff, an estimate from .noise plus kT/C. Run of af0511d, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch.
+   The 10 largest shares at tt, ss and ff, an estimate from .noise plus kT/C. Run of 1f7fae6, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch.
 
 Trimmed offset
 --------------
@@ -786,7 +908,7 @@ after trim is 1 mV.
      - 0.283
      - 0.132
      - 6.74
-     - 2.746
+     - 2.747
    * - ff
      - 20
      - 0.351
@@ -796,7 +918,7 @@ after trim is 1 mV.
 
 .. figure:: img/trim_offsets.png
 
-   Offsets of the mismatch samples at ss and ff. Run of af0511d, extracted core with the schematic sampler and latch and the co-simulated trim logic.
+   Offsets of the mismatch samples at ss and ff. Run of 1f7fae6, extracted core with the schematic sampler and latch and the co-simulated trim logic.
 
 Model against transistors
 -------------------------
@@ -821,13 +943,13 @@ agreement is 2 mV, and the stretch limit on INL is 0.05%.
    * - tt
      - 150
      - 0.949225
-     - 0.949147
-     - 0.078
+     - 0.949148
+     - 0.077
    * - tt
      - 250
      - 1.348496
-     - 1.348419
-     - 0.077
+     - 1.348420
+     - 0.076
    * - ss
      - 50
      - 0.549963
@@ -846,18 +968,18 @@ agreement is 2 mV, and the stretch limit on INL is 0.05%.
    * - ff
      - 50
      - 0.549939
-     - 0.549752
-     - 0.187
+     - 0.549868
+     - 0.071
    * - ff
      - 150
      - 0.949082
-     - 0.948895
-     - 0.187
+     - 0.949011
+     - 0.071
    * - ff
      - 250
      - 1.348252
-     - 1.348066
-     - 0.186
+     - 1.348182
+     - 0.070
 
 .. list-table::
    :header-rows: 1
@@ -867,7 +989,7 @@ agreement is 2 mV, and the stretch limit on INL is 0.05%.
      - Model gain at 0.25 V
      - INL over 0.8 V (%)
    * - tt
-     - 0.0790
+     - 0.0787
      - 3.99251
      - 0.00352
    * - ss
@@ -875,13 +997,13 @@ agreement is 2 mV, and the stretch limit on INL is 0.05%.
      - 3.99346
      - 0.00210
    * - ff
-     - 0.1873
+     - 0.0714
      - 3.99134
      - 0.00535
 
 .. figure:: img/model_agreement.png
 
-   Model less transistors at each step, and the model's deviation from its end-point line over the span. Run of af0511d, model against transistors (extracted core and schematic sampler).
+   Model less transistors at each step, and the model's deviation from its end-point line over the span. Run of 1f7fae6, model against transistors (extracted core and schematic sampler).
 
 Core layout
 -----------
@@ -890,5 +1012,5 @@ The core (op-amp, bias and trim DAC) is drawn by layout/kaycol_core.tcl in Magic
 
 .. figure:: img/kaycol_core_layout.png
 
-   Layout of the core as extracted in the run of af0511d.
+   Layout of the core as extracted in the run of 1f7fae6.
 

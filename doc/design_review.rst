@@ -8,9 +8,13 @@ the specification added cases S1 to S3. A review of the first cut, measured on t
 the crossings of the specification's ranges, added C1 to C5, and a review of the plan for the
 layout, model, logic flow and crossings added F1 to F5. A review of the finished channel, run on a
 clean clone with more crossings and another draw of samples, added D1 to D4, and a review of the
-plan for the second gain setting, the conversion and the drawn front end added G1 to G10. Each case
-below is kept with the test or run that now covers it, or with the work that will cover it. The
-figures are from the sign-off runs on commit af0511d unless a case names another run.
+plan for the second gain setting, the conversion and the drawn front end added G1 to G10. A review
+of the channel at two gains, with held-out runs of copied configurations, added E1 to E4, and a
+review by reading and hand calculation of the plan for the column's settling and the changed
+conversion rows added H1 to H5. Each case below is kept with the test or run that now covers it,
+or with the work that will cover it. The figures of D1 to G10 are from the sign-off runs on commit
+af0511d, and those of E1 to H5 from the sign-off runs on commit 1f7fae6, unless a case names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +296,71 @@ figures are from the sign-off runs on commit af0511d unless a case names another
      - minor
      - The model takes the comparator's delay against the OUT step from block runs.
      - open: the model's conversion mode and its bench.
+   * - E1
+     - The settle bench takes its final value 4.4 us after TX, inside a slow tail: a column step
+       kicks the sinks' gates behind their 13 us filter. Held to 26 us after TX, the column
+       settles to 1 mV of its end value in 4.4 to 10.0 us at a gain of 4, and OUT moves by 0.63
+       to 1.11 mV from 2 to 12 us after TX.
+     - serious
+     - Cascodes hold the sinks' drains still, and the filter is 13 pF (53 us), which spreads the
+       charge of IBCOL's dip at each OUT step. The settle bench takes its final value 22 us after
+       TX and fails when OUT, averaged over each strobe period, moves by more than 0.1 mV over
+       the last 2 us. The row out_creep holds the change from 2 to 12 us after TX to 0.25 mV.
+     - settle bench at every corner and crossing, both gains: settling 0.84 to 1.05 us at the
+       corners; out_creep 0.135 mV at worst at the corners. Missed at ss, 1.62 V, 3.0 V, 85 C,
+       high passives (1.80 us, 0.43 mV) by the bench pixel's FD leakage, and open in the
+       pending list with three attempts. Tests of the settle script: a 10 mV tail of 13 us fails
+       the stop check, a 1 mV tail gives its known creep, a clean step passes.
+   * - E2
+     - The same tail carries a row's column step into the next row: 0.07 to 0.17 mV at OUT for a
+       dark row after a 0.25 V row of another pixel.
+     - minor
+     - The fix of E1. The row row_memory holds it to 0.25 mV.
+     - memory bench at every corner: 0.005, 0.007 and 0.003 mV at tt, ss and ff.
+   * - E3
+     - With no signal charge the bench pixel still steps the column by 5 to 16 mV at TX, 20 to 60
+       counts at a gain of 4, so a converter zero with TX pulsed fails for the pixel.
+     - serious
+     - adc_zero will hold TX low. The datasheet gives the bench pixel's dark step as the pixel's
+       figure.
+     - memory bench at every corner, printed: 4.9, 4.0 and 7.4 mV at tt, ss and ff. open:
+       adc_zero, with the conversion.
+   * - E4
+     - The datasheet's supply table is the amplify-phase transfer to OUT and leaves out what CDS
+       removes.
+     - minor
+     - The psrr bench also prints that transfer weighted by 2 sin(pi f 1.55 us), and the
+       datasheet gives both.
+     - psrr bench at every corner: VDD to the CDS result -49.9 dB at 10 kHz at tt, VDDPIX
+       -22.1 dB. open: adc_supply, with the conversion.
+   * - H1
+     - Nothing held the column load's compliance, and the gain-1 table gave an early 0.5 V for
+       the lowest column level, so a cascode could leave the sinks in triode unseen.
+     - serious
+     - The plan gives the measured 0.84 V. The row colload_compliance holds the column current
+       within 2% of its reset-level value down to 0.65 V.
+     - colload bench at every corner and crossing: the current stays within 2% down to 0.42 V
+       at worst (ff).
+   * - H2
+     - One gate-level channel run through 1,088 CCLK cycles may take 20 to 40 minutes.
+     - serious
+     - Time the run at tt first, and split the power row above 10 minutes.
+     - open: the conversion's channel bench.
+   * - H3
+     - A supply row read from the whole-count result cannot show an error below one count.
+     - minor
+     - adc_supply uses the interpolated CMP edges, worst of four phases.
+     - open: adc_supply.
+   * - H4
+     - With CLK derived from CCLK the latch idles between conversions; free-running, ramps 2.35 us
+       apart put the kickback 5 counts apart.
+     - minor
+     - CLK runs through the whole row, and the ramps start 24 strobe periods apart.
+     - open: the conversion's channel bench and comp_delay_skew.
+   * - H5
+     - A check that OUT has stopped, read on the raw waveform, fails a healthy column on the
+       latch's 0.1 mV kickback.
+     - minor
+     - The stop check and out_creep use averages over each strobe period.
+     - settle script test with 0.2 mV kickback at the strobe rate on a settled OUT, which
+       passes; the settle bench at every corner (out_move_mv 0.024 mV at worst at the corners).

@@ -123,8 +123,9 @@ Column settling
 ---------------
 
 - The settle bench took its final value 4.4 us after TX, inside a slow tail, and the settling row
-  passed on that window. Held to 22 us after TX, the column of af0511d settles to 1 mV of its
-  final value in 6.1 us at tt (gain 4) and OUT moves by 0.63 to 1.11 mV from 2 to 12 us after TX.
+  passed on that window. This revision's settle bench, run on the column of af0511d at tt, gives
+  6.1 us to 1 mV of the final value at a gain of 4, and OUT moves by 0.79 mV from 2 to 12 us
+  after TX (0.63 and 1.11 mV at ss and ff in the review's runs).
   Each column step coupled through the sinks' gate-drain capacitance into their gate filter
   (4 MOhm and 3.3 pF), and the column current came back with the filter's 13 us time constant.
   Cascodes now hold the sinks' drains still, and the settle bench takes its final value 22 us
@@ -134,9 +135,11 @@ Column settling
   the filter turned the charge of that dip into a 13 us tail. A linear filter keeps the dip's
   charge whatever its time constant, so the filter was made slower instead: about 10 pF of
   thin-oxide gate under the MIM capacitor, 13 pF in all, 53 us. The change from 2 to 12 us is
-  now 0.045 mV at tt and 0.13 mV at ff.
+  now 0.046 mV at tt and 0.135 mV at ff in the sign-off run of 1f7fae6.
 - At ff and 85 C OUT droops by about 0.0075 mV/us at a gain of 4 after the column has stopped,
-  from the leakage of Srst onto one unit of Cf. It is about half of the out_creep figure at ff.
+  with the column nearly flat, so the charge comes from leakage onto INN, which one unit of Cf
+  integrates. The devices that leak were not separated. It is about half of the out_creep
+  figure at ff.
 - At ss, 1.62 V, 3.0 V, 85 C, high passives, the settling row (1.80 us) and out_creep
   (0.43 mV) are missed at a gain of 4. The bench pixel's floating diffusion leaks 85 fA through
   the TX drain junction at 85 C, and the reset PMOS returns only 13 fA at ss (82 fA at ff), so FD

@@ -736,6 +736,7 @@ def write(output, images, run, signoff, model=None):
               "; ".join(CROSSING_CONDITIONS[c] for c in CROSSINGS) + ".", ""]
     table(lines, signoff["crossings"], limits("signoff/kaycol_crossings.toml", "signoff/include/benches.toml"),
           CROSSINGS, drawn)
+    lines += ["A row missed at a crossing stays open in signoff/pending, with its reason.", ""]
     heading(lines, "Core alone")
     lines += ["The run of signoff/kaycol_core.toml checks the core's layout (DRC, LVS and extraction) and holds the",
               "trim DAC step on the extracted core alone, with IBCOL into a bench source.", ""]

@@ -28,9 +28,11 @@ StrongARM latch reads the sign of its output.
 
 ## Results
 
-Every figure below comes from the runs of `signoff run` on commit af0511d (2026-12-25), made by
-`bash .ci/run` on a clean clone in 19.2 minutes on 8 cores. All three configurations end in
-`SIGNOFF PASS`, and all five planted faults (six entries) are caught. Every row simulates the core
+Every figure below comes from the runs of `signoff run` on commit 1f7fae6 (2026-12-25), made by
+`bash .ci/run` on a clean clone in 32.5 minutes on 8 cores. `signoff/kaycol.toml` and
+`signoff/kaycol_core.toml` end in `SIGNOFF PASS`, and all five planted faults (six entries) are
+caught. `signoff/kaycol_crossings.toml` ends in `SIGNOFF OPEN`: two rows are missed at one
+crossing, as described below, and stand in `signoff/pending`. Every row simulates the core
 (op-amp, bias and trim DAC) extracted from its layout, capacitance only, with the schematic pixel,
 column load, sampler and latch around it. The schematics carry junction areas and estimated wire
 loads. The channel bench runs the routed trim logic as the kit's standard cells with its routed
@@ -40,36 +42,39 @@ greatest. `doc/datasheet.rst` has the same runs in full, with their curves.
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Whole-channel CDS gain, with calibration | 3.96 to 4.04 | 3.991 | 3.991 | 3.991 |
-| Channel power, latch at 10 MHz, trim logic included (uW) | at most 470 | 160.3 | | |
-| Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 0.946 | 1.067 | 0.866 |
+| Channel power, latch at 10 MHz, trim logic included (uW) | at most 470 | 159.8 | | |
+| Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 0.926 | 1.051 | 0.838 |
 | Phase margin, gain-4 loop, 2 pF (deg) | at least 55 | 106.6 | 112.6 | 104.6 |
 | Phase margin, unity-feedback reset phase, 2 pF (deg) | at least 45 | 67.1 | 75.8 | 60.8 |
 | Closed-loop gain | 3.96 to 4.04 | 3.992 | 3.993 | 3.991 |
-| Read noise at the column, estimate from .noise plus kT/C (uV rms) | at most 400 | 302 | 262 | 340 |
+| Read noise at the column, estimate from .noise plus kT/C (uV rms) | at most 400 | 301 | 263 | 339 |
 | Op-amp offset in the loop after trim (mV) | at most 1 | | 0.018 to 0.283 | 0.033 to 0.351 |
-| Trim range less the offset before trim (mV) | at least 0 | | 10.38 to 17.45 | 16.98 to 24.05 |
+| Trim range less the offset before trim (mV) | at least 0 | | 10.38 to 17.45 | 16.99 to 24.05 |
 | Offset before trim, printed (mV) | | | 0.02 to 6.74 | 0.06 to 6.86 |
 | Trim DAC range, each polarity (mV) | at least 12 | 19.93 | 15.96 | 22.73 |
 | Largest trim DAC step (mV) | at most 1 | 0.646 | 0.519 | 0.735 |
 | Bias within 2% after a 10 us supply ramp (us) | at most 5 | 0 | 0 | 0 |
-| Model against transistors, settled OUT, both gains (mV) | at most 2 | 0.079 | 0.017 | 0.187 |
-| Model INL over a 0.8 V span (%, stretch) | at most 0.05 | 0.0035 | 0.0021 | 0.0053 |
+| Model against transistors, settled OUT, both gains (mV) | at most 2 | 0.079 | 0.017 | 0.071 |
+| Model INL over a 0.8 V span (%, stretch) | at most 0.05 | 0.0035 | 0.0021 | 0.0054 |
 | Gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00031 | 0.00032 |
 | Trim logic bench failures, and unknown outputs after reset | 0 | 0 and 0 | | |
 | Trim logic setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 21.65 and 0.20 | | |
 | Trim logic routing violations | 0 | 0 | | |
 | Model CDS gain at the 0.25 V step | 3.96 to 4.04 | 3.993 | 3.993 | 3.991 |
-| Trim logic power through a row, clock gated (uW) | at most 5 | 0.141 | | |
+| Trim logic power through a row, clock gated (uW) | at most 5 | 0.142 | | |
 | Trim DAC range, at least 5 sigma of the offset (mV) | at least 15 | 19.93 | 15.96 | 22.73 |
 | Decision error of a 250 us calibration trial (uV) | at most 50 | 6.7 | 15.8 | 1.6 |
 | Gain-1 closed-loop gain, 0.64 V column step | 0.99 to 1.01 | 0.9994 | 0.9995 | 0.9993 |
-| Gain-1 whole-channel CDS gain, 0.8 V pixel step, with calibration | 0.99 to 1.01 | 0.9994 | 0.9994 | 0.9993 |
-| Gain-1 settling to 1 mV after a 0.8 V pixel step (us) | at most 1.5 | 0.849 | 1.021 | 0.729 |
+| Gain-1 whole-channel CDS gain, 0.8 V pixel step, with calibration | 0.99 to 1.01 | 0.9994 | 0.9994 | 0.9994 |
+| Gain-1 settling to 1 mV after a 0.8 V pixel step (us) | at most 1.5 | 0.833 | 1.015 | 0.706 |
+| Change of OUT from 2 to 12 us after TX, gain 4 and gain 1 (mV) | at most 0.25 | 0.046 and 0.010 | 0.039 and 0.009 | 0.135 and 0.030 |
 | Gain-1 phase margin, 2 pF, OUT at VCM to VCM + 0.8 V (deg) | at least 55 | 92.3 | 94.2 | 86.2 |
 | Gain-1 first row after a change from gain 4 | 0.99 to 1.01 | 0.9993 | | |
-| Gain-1 read noise, estimate (uV rms, stretch) | at most 400 | 435, missed | 368 | 490, missed |
+| Gain-1 read noise, estimate (uV rms, stretch) | at most 400 | 434, missed | 368 | 489, missed |
 | Gain-1 gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00023 | 0.00024 |
-| Model CDS gain at a gain of 1, 0.8 V step | 0.99 to 1.01 | 0.9994 | 0.9995 | 0.9993 |
+| Dark row's CDS step after another pixel's 0.25 V row, less after a dark row (mV) | at most 0.25 | 0.005 | 0.007 | 0.003 |
+| Column load alone: lowest column level with the current within 2% (V) | at most 0.65 | 0.331 | 0.300 | 0.416 |
+| Model CDS gain at a gain of 1, 0.8 V step | 0.99 to 1.01 | 0.9994 | 0.9995 | 0.9994 |
 | Op-amp DC gain into 2 pF (dB) | at least 70 | 75.6 | 78.0 | 73.2 |
 | Op-amp unity-gain frequency into 2 pF (MHz) | at least 25 | 34.5 | 31.6 | 40.7 |
 | Op-amp slew rate, slower edge of a 0.8 V step (V/us) | at least 7 | 14.1 | 9.6 | 20.2 |
@@ -78,73 +83,93 @@ greatest. `doc/datasheet.rst` has the same runs in full, with their curves.
 The rows from the model's CDS gain at the 0.25 V step down are the project's own. The logic rows
 are judged once: the bench runs in Icarus around the model with its tt parameters, and the flow times
 its own slow and fast corners. A bias time of 0 means that the bias current is already within 2%
-of its final value when the ramp ends. The trim logic draws 0.141 uW of the 160.3 uW, because its
-clock is gated off outside a search.
+of its final value when the ramp ends. The trim logic draws 0.142 uW of the 159.8 uW, because its
+clock is gated off outside a search. A compliance of 0.300 V means that the column current stays
+within 2% down to the sweep's end at 0.3 V.
 
-Two stretch rows are missed and printed. The read noise at a gain of 1 is 435 and 490 uV at tt and
+The settle bench holds the row until 22 us after TX and takes the final value over the last strobe
+period. It fails when OUT, averaged over each 100 ns strobe period, moves by more than 0.1 mV over
+the last 2 us, and it measures the settling time against that final value. The channel, change
+and model readout benches take OUT 20 us after TX, where OUT has stopped. Before this revision the
+settle bench took its final value 4.4 us after TX, while a 13 us tail of the column load was still
+under way. In the review's runs of that column with the row held to 26 us after TX, it settles in
+4.4 to 10.0 us at a gain of 4.
+
+Two stretch rows are missed and printed. The read noise at a gain of 1 is 434 and 489 uV at tt and
 ff, against 400 uV. The first stage's load devices dominate it at a noise gain of 2, and the core
 is unchanged by the second gain setting. At the 0.8 V step that gain 1 is for, the photon shot
 noise is about 4 mV at the column. A trim code found at 27 C leaves 1.06 and 1.01 mV at -40 C in
 two of the 20 drift samples, which sets the recalibration rule under "Using the channel".
-`signoff/pending` lists only the conversion and the drawn front end, which are not built yet.
 
 ### Margins against the last sign-off
 
-The second gain setting was added without a change to any signed-off row's limit. The table gives
-each signed-off row's worst figure at the three corners and the five crossings, on commit 37c51dc
-(the last sign-off, before the gain-1 setting) and on af0511d.
+The table gives each signed-off row's worst figure at the three corners and the five crossings,
+on commit af0511d (the last sign-off, with the settle bench's final value 4.4 us after TX) and on
+1f7fae6. The settling row is given at the three corners and, apart, at the crossings.
 
-| Row | Limit | Worst on 37c51dc | Worst on af0511d | Margin on af0511d |
+| Row | Limit | Worst on af0511d | Worst on 1f7fae6 | Margin on 1f7fae6 |
 |---|---|---|---|---|
 | Whole-channel CDS gain | 3.96 to 4.04 | 3.989 | 3.989 | 0.029 |
-| Channel power (uW) | at most 470 | 160.4 | 160.3 | 309.7 |
-| Settling (us) | at most 1.5 | 1.205 | 1.206 | 0.294 |
-| Phase margin, gain-4 loop (deg) | at least 55 | 103.0 | 102.9 | 47.9 |
-| Phase margin, reset phase (deg) | at least 45 | 54.3 | 54.1 | 9.1 |
+| Channel power (uW) | at most 470 | 160.3 | 159.8 | 310.2 |
+| Settling, three corners (us) | at most 1.5 | 1.067 | 1.051 | 0.449 |
+| Settling, crossings (us) | at most 1.5 | 1.206 | 1.803, missed | -0.303 |
+| Phase margin, gain-4 loop (deg) | at least 55 | 102.9 | 102.9 | 47.9 |
+| Phase margin, reset phase (deg) | at least 45 | 54.1 | 54.1 | 9.1 |
 | Closed-loop gain | 3.96 to 4.04 | 3.991 | 3.991 | 0.031 |
-| Read noise (uV rms, estimate) | at most 400 | 343 | 342 | 58 |
-| Offset after trim (mV) | at most 1 | 0.416 | 0.351 | 0.649 |
-| Trim range less the offset before trim (mV) | at least 0 | 11.16 | 10.38 | 10.38 |
+| Read noise (uV rms, estimate) | at most 400 | 342 | 341 | 59 |
+| Offset after trim (mV) | at most 1 | 0.351 | 0.351 | 0.649 |
+| Trim range less the offset before trim (mV) | at least 0 | 10.38 | 10.38 | 10.38 |
 | Trim DAC range (mV) | at least 12 | 15.58 | 15.58 | 3.58 |
 | Largest trim DAC step (mV) | at most 1 | 0.741 | 0.741 | 0.259 |
 | Bias start-up (us) | at most 5 | 0 | 0 | 5 |
-| Model agreement (mV) | at most 2 | 0.206 | 0.187 | 1.813 |
+| Model agreement (mV) | at most 2 | 0.187 | 0.079 | 1.921 |
 | Trim logic slack, setup and hold (ns) | at least 0 | 21.65 and 0.20 | 21.65 and 0.20 | 0.20 |
 | Calibration decision error (uV) | at most 50 | 15.8 | 15.8 | 34.2 |
+| Gain-1 settling (us) | at most 1.5 | 1.024 | 1.017 | 0.483 |
 
-Settling at ss went from 1.051 to 1.067 us because the bench photodiode's charge grew from 1.95 to
-1.98 fC, so that its column step stays within 5% of 0.25 V at every crossing. With 1.95 fC the new
-sampler settles in 1.051 us at ss, as before. The offset rows move because the sampler's new
-devices take their own mismatch draws, so each seed gives another sample.
+The settling row at ss, 1.62 V, 3.0 V, 85 C, high passives is missed on the new bench. The bench
+pixel's floating diffusion leaks 85 fA through the TX drain junction at 85 C, and the reset PMOS
+returns only 13 fA at ss, so FD falls and OUT rises by about 0.036 mV/us. Measured against the
+value 22 us after TX, that drift uses 0.8 mV of the 1 mV band by 1.5 us. The same leakage gives
+the crossing's out_creep of 0.43 mV. The column itself has stopped there: with the leakage
+returned by a shorter reset PMOS, out_creep is 0.028 mV and settling 1.14 us at that crossing,
+but that PMOS leaks far too much at ff. The design failures, under Column settling, record the
+three attempts, and both rows stay open in `signoff/pending`. The settle bench of af0511d (final
+value 4.4 us after TX), run on the column of 1f7fae6, gives 1.176 us at that crossing.
 
 The five crossings of the specification's ranges (`signoff/kaycol_crossings.toml`) hold the short
-rows at the same limits. Their worst figures are below; every row is met.
+rows at the same limits. Their worst figures are below.
 
 | Row | Worst | Where |
 |---|---|---|
 | Whole-channel CDS gain | 3.989 | ss, 1.62 V, 3.0 V, 85 C, high passives |
-| Settling (us) | 1.206 | ss, 1.62 V, 3.0 V, 85 C, high passives |
+| Settling (us) | 1.803, missed | ss, 1.62 V, 3.0 V, 85 C, high passives |
+| Settling at the other four crossings (us) | 1.207 | ff, 1.98 V, 3.0 V, 85 C, high passives |
+| Change of OUT from 2 to 12 us after TX (mV) | 0.427, missed | ss, 1.62 V, 3.0 V, 85 C, high passives, gain 4 |
+| Change of OUT at the other four crossings (mV) | 0.124 | ff, 1.62 V, 3.0 V, 85 C, low passives, gain 4 |
 | Phase margin, gain-4 loop (deg) | 102.9 | ff, 1.98 V, 3.6 V, -40 C, low passives |
 | Phase margin, reset phase (deg) | 54.1 | ff, 1.98 V, 3.6 V, -40 C, low passives |
 | Closed-loop gain | 3.991 | ff, 1.62 V, 3.0 V, 85 C, low passives |
-| Read noise (uV rms, estimate) | 342 | ff, 1.62 V, 3.0 V, 85 C, low passives |
+| Read noise (uV rms, estimate) | 341 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 | Trim DAC range (mV) | 15.58 | ff, 1.98 V, 3.6 V, -40 C, low passives |
 | Largest trim DAC step (mV) | 0.741 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 | Bias start-up (us) | 0 | every crossing |
 | Calibration decision error (uV) | 12.0 | ff, 1.98 V, 3.0 V, 85 C, high passives |
 | Gain-1 closed-loop gain | 0.9993 | ff, 1.62 V, 3.0 V, 85 C, low passives |
-| Gain-1 settling (us) | 1.024 | ff, 1.98 V, 3.0 V, 85 C, high passives |
-| Gain-1 phase margin (deg) | 76.5 | ss, 1.62 V, 3.0 V, -40 C, low passives, OUT at VCM |
+| Gain-1 settling (us) | 1.017 | ff, 1.98 V, 3.0 V, 85 C, high passives |
+| Gain-1 phase margin (deg) | 76.4 | ss, 1.62 V, 3.0 V, -40 C, low passives, OUT at VCM |
+| Column load compliance (V) | 0.402 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 
 The core's layout (`signoff/kaycol_core.toml`) passes DRC (the kit's KLayout deck and Magic's full
 rules) and LVS (netgen), and its trim DAC, extracted and alone with IBCOL into a bench source, has
 a largest step of 0.646, 0.519 and 0.735 mV at tt, ss and ff. The core is a strip of 58.0 um by
 194.6 um (11,286 um2): the trim DAC at the bottom, the op-amp above it and the bias on top. The
-sampler, with its gain-1 units, is still a schematic.
+sampler, column load and latch are still schematics.
 
 The 100-sample mismatch runs of the trim bench at ss and ff, outside CI, are recorded in
 `doc/long_runs.rst`. In the run on af0511d every sample meets the offset rows, with 0.44 mV after
-trim at worst.
+trim at worst. The trim bench's offsets on 1f7fae6 are those of af0511d to within 0.01 mV, and
+that run was not repeated on 1f7fae6.
 
 ## Using the channel
 
@@ -179,12 +204,14 @@ of af0511d: a column with 15 mV of offset before trim reaches 1 mV after about 1
 cooling or 17 C of warming.
 
 After power-up, the bias current is within 2% of its final value by the end of a 10 us supply
-ramp, but the column sink current follows its gate filter (4 MOhm and 3.3 pF, about 14 us), so
-allow 100 us before the first row. The calibration covers this.
+ramp, but the column sink current follows its gate filter (4 MOhm and 13 pF, about 53 us), so
+allow 300 us before the first row. The calibration covers this.
 
 In a row, SEL and RSTB are active and Srst is closed. RSTB releases at 1.0 us, Srst opens at
 1.55 us, and TX pulses for 200 ns at 1.6 us. OUT is valid 1.5 us after the TX rising edge, at
 VCM + 4 (Vreset - Vsignal) at a gain of 4 and VCM + (Vreset - Vsignal) at a gain of 1.
+OUT then holds that value for the rest of the row. The benches take their settled figures 20 us
+after TX, where OUT has stopped, and hold the settling time against that value.
 
 | Level | Gain 4 | Gain 1 |
 |---|---|---|
@@ -198,6 +225,17 @@ VCM + 4 (Vreset - Vsignal) at a gain of 4 and VCM + (Vreset - Vsignal) at a gain
 
 Every pixel-driven bench prints the photodiode's lowest voltage and the column step, and fails when
 the photodiode goes below 0 V or the step falls more than 5% short of its nominal size.
+
+## Column load
+
+The column load sinks five times IBCOL from the column through five sink units (g5v0d10v5,
+W = 4, L = 8) under five cascodes (W = 4, L = 1). The cascodes hold the sinks' drains still, so a
+column step no longer couples into the sinks' gates. The reference copies one sink and one cascode,
+and a resistor in its input lifts the cascode gate, so the reference's drain sits at the sinks'
+drain level. The sinks' gates sit behind a 4 MOhm res_high_po and 13 pF (a MIM capacitor over a
+thin-oxide gate), which keeps the bias's noise off the column. The op-amp's OUT step dips IBCOL
+for about 0.4 us, and the filter spreads the charge of that dip over 53 us, so the column current
+moves by far less than the settling band while the row is read.
 
 ## Model
 
@@ -225,9 +263,9 @@ through `scripts/model_params.py`:
 
 The model bench (`scripts/model_bench.py`) compares the model with a transistor readout of the
 sampler and core at column steps of 0.05, 0.15 and 0.25 V at a gain of 4, and of 0.2, 0.5 and
-0.8 V at a gain of 1. It prints agree_mv over both settings, and the model's gain at each. In the
-run on af0511d the gain-4 difference is 0.079, 0.017 and 0.187 mV at tt, ss and ff, and the gain-1
-difference 0.011, 0.007 and 0.020 mV. The gain-4 difference is nearly the same at every step, which
+0.8 V at a gain of 1, taking OUT 20 us after each step. It prints agree_mv over both settings, and
+the model's gain at each. In the run on 1f7fae6 the gain-4 difference is 0.079, 0.017 and 0.071 mV
+at tt, ss and ff, and the gain-1 difference 0.010, 0.007 and 0.029 mV. The gain-4 difference is nearly the same at every step, which
 points to the reset level OUT0, where the model has no term for the charge that Srst injects as it
 opens. That charge lands on one unit of Cf at a gain of 4 and on four at a gain of 1.
 
@@ -236,7 +274,7 @@ opens. That charge lands on one unit of Cf at a gain of 4 and on four at a gain 
 `rtl/kaycol_trimlogic.sv` holds the search (`kaycol_sar`) and the decoder (`kaycol_trimdec`). The
 search's 15 registers clock on the falling edge of a gated clock. The kit's clock gate
 (sky130_fd_sc_hd__dlclkp_1) passes CLK only while CAL is high or START has changed since the last
-edge, so the logic draws 0.141 uW through a row at 10 MHz in the run on af0511d.
+edge, so the logic draws 0.142 uW through a row at 10 MHz in the run on 1f7fae6.
 
 `tb/kaycol_trimlogic_tb.sv` runs the logic around the model in calibration mode with its tt
 parameters. It searches 396 offsets across and beyond the trim range, among them offsets just
@@ -246,10 +284,10 @@ also checks one decision a clock, CAL and DONE, the decoder at all 64 codes, a s
 DONE and a reset in the middle of a search. Fifteen of the searches raise START while CLK is high,
 and check that CAL rises at the second falling edge, not the first, and that the search then ends
 as usual. Its reset test fails on any unknown or floating output after reset. In the run on
-af0511d it made 22,625 checks with no failure.
+1f7fae6 it made 22,625 checks with no failure.
 
 `make flow` takes the logic through the stock OpenROAD flow on sky130hd (`flow/config.mk`), with a
-10 MHz clock and a 5% derate, repaired at the slow and fast corners. In the run on af0511d the
+10 MHz clock and a 5% derate, repaired at the slow and fast corners. In the run on 1f7fae6 the
 result is 92 cells on a 50 um square. `scripts/gates_spice.py` types the routed netlist out as a subcircuit of the kit's
 standard cells with each net's routed capacitance, which the channel bench runs from its own
 supply source. The trim bench's mismatch runs keep the logic co-simulated in Icarus.
