@@ -8,7 +8,7 @@
 .param trowb = {trow + 5u}
 .csparam trowc = {trow}
 .csparam trowbc = {trowb}
-.csparam tend = {trowb + 5u}
+.csparam tend = {trowb + 21.7u}
 
 * Column wire, 2 kOhm and 2 pF for 1,000 rows
 .subckt column_wire PIX COL
@@ -102,11 +102,11 @@ meas tran col_a_before avg v(col1) from = $&ta1 to = $&ta2
 meas tran col_a_after avg v(col1) from = $&ta3 to = $&ta4
 let bright_column_step_mv = 1e3 * (col_a_before - col_a_after)
 
-* Row B in both copies, the same instants
+* Row B in both copies: before TX, and one strobe period 20 us after TX, where OUT has stopped
 let tb1 = tb + 1.555u
 let tb2 = tb + 1.595u
-let tb3 = tb + 4.45u
-let tb4 = tb + 4.55u
+let tb3 = tb + 21.55u
+let tb4 = tb + 21.65u
 meas tran out1_before avg v(out1) from = $&tb1 to = $&tb2
 meas tran out1_after avg v(out1) from = $&tb3 to = $&tb4
 meas tran out2_before avg v(out2) from = $&tb1 to = $&tb2
