@@ -8,7 +8,7 @@ power-up, trims the op-amp's offset. The rows that name a gain of 1 or the gain-
 and the gain-1 phase margin is taken with OUT at VCM, VCM + 0.4 V and VCM + 0.8 V, so it shows a range.
 
 This page is written by scripts/datasheet.py on 2026-12-26 from the sign-off runs of
-1f7fae6 on signoff/kaycol.toml, signoff/kaycol_crossings.toml and signoff/kaycol_core.toml.
+5e0b16b on signoff/kaycol.toml, signoff/kaycol_crossings.toml and signoff/kaycol_core.toml.
 The channel's benches simulate the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch.
 The From column of each table and the caption of each figure say what a figure was simulated on.
 A range gives the least and greatest of the mismatch samples. A blank cell is a corner at which the row
@@ -250,8 +250,8 @@ Specification rows
      - at most 0.25
      - mV
      - 0.0047
-     - 0.007
-     - 0.0031
+     - 0.0067
+     - 0.0036
      - extracted core, schematic front end
    * - Op-amp DC gain into 2 pF
      - at least 70
@@ -333,9 +333,9 @@ Specification rows
    * - Column step of a dark row of the bench pixel, its junction photodiode charged through TX (stretch)
      - printed
      - mV
-     - 4.877
-     - 4.004
-     - 7.446
+     - 4.919
+     - 4.01
+     - 15.31
      - extracted core, schematic front end
    * - Largest trimmed offset at -40 and 85 C, code found at 27 C (stretch)
      - at most 1
@@ -670,7 +670,8 @@ Bench pixel
 
 The bench pixel's photodiode is a junction diode, not a pinned one, so TX keeps charging it from
 the floating diffusion in subthreshold and a row with no signal charge still steps the column.
-The memory bench gives that step for a dark row of a pixel after another pixel's row. It is the
+The memory bench gives that step for a dark row of a pixel after another pixel's row, read 20 us
+after TX, so at 85 C it also holds the floating diffusion's leakage over that time. It is the
 bench pixel's own figure, not the column's.
 
 .. list-table::
@@ -681,9 +682,9 @@ bench pixel's own figure, not the column's.
      - ss
      - ff
    * - Column step of a dark row (mV)
-     - 4.877
-     - 4.004
-     - 7.446
+     - 4.919
+     - 4.01
+     - 15.31
 
 Temperature and recalibration
 -----------------------------
@@ -723,7 +724,7 @@ feedback), each with 2 pF on OUT.
 
 .. figure:: img/loop_gain.png
 
-   Loop gain at tt, ss and ff. Run of 1f7fae6, extracted core with the schematic sampler.
+   Loop gain at tt, ss and ff. Run of 5e0b16b, extracted core with the schematic sampler.
 
 Tracking of the nulling device
 ------------------------------
@@ -775,7 +776,7 @@ reference capacitor of Cc's size, so it includes the wiring capacitance on NZ.
 
 .. figure:: img/rz_gm7.png
 
-   gm7 and 1/Rz relative to tt, and Rz times gm7, at the corners (left of the line) and the crossings. Run of 1f7fae6, extracted core.
+   gm7 and 1/Rz relative to tt, and Rz times gm7, at the corners (left of the line) and the crossings. Run of 5e0b16b, extracted core.
 
 Trim DAC
 --------
@@ -784,7 +785,7 @@ The offset in the loop is V(OUT) - V(VCM) at each forced code k, with the core a
 
 .. figure:: img/dac_transfer.png
 
-   Trim DAC transfer at tt, ss and ff. Run of 1f7fae6, extracted core.
+   Trim DAC transfer at tt, ss and ff. Run of 5e0b16b, extracted core.
 
 Row readout
 -----------
@@ -794,7 +795,7 @@ source, through calibration and the row.
 
 .. figure:: img/channel_row.png
 
-   One row after calibration at tt. Run of 1f7fae6, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch, and the routed trim logic on the kit's standard cells.
+   One row after calibration at tt. Run of 5e0b16b, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch, and the routed trim logic on the kit's standard cells.
 
 Read noise by device
 --------------------
@@ -884,7 +885,7 @@ part of the noise power.
 
 .. figure:: img/read_noise.png
 
-   The 10 largest shares at tt, ss and ff, an estimate from .noise plus kT/C. Run of 1f7fae6, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch.
+   The 10 largest shares at tt, ss and ff, an estimate from .noise plus kT/C. Run of 5e0b16b, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch.
 
 Trimmed offset
 --------------
@@ -918,7 +919,7 @@ after trim is 1 mV.
 
 .. figure:: img/trim_offsets.png
 
-   Offsets of the mismatch samples at ss and ff. Run of 1f7fae6, extracted core with the schematic sampler and latch and the co-simulated trim logic.
+   Offsets of the mismatch samples at ss and ff. Run of 5e0b16b, extracted core with the schematic sampler and latch and the co-simulated trim logic.
 
 Model against transistors
 -------------------------
@@ -1003,7 +1004,7 @@ agreement is 2 mV, and the stretch limit on INL is 0.05%.
 
 .. figure:: img/model_agreement.png
 
-   Model less transistors at each step, and the model's deviation from its end-point line over the span. Run of 1f7fae6, model against transistors (extracted core and schematic sampler).
+   Model less transistors at each step, and the model's deviation from its end-point line over the span. Run of 5e0b16b, model against transistors (extracted core and schematic sampler).
 
 Core layout
 -----------
@@ -1012,5 +1013,5 @@ The core (op-amp, bias and trim DAC) is drawn by layout/kaycol_core.tcl in Magic
 
 .. figure:: img/kaycol_core_layout.png
 
-   Layout of the core as extracted in the run of 1f7fae6.
+   Layout of the core as extracted in the run of 5e0b16b.
 

@@ -13,7 +13,7 @@ of the channel at two gains, with held-out runs of copied configurations, added 
 review by reading and hand calculation of the plan for the column's settling and the changed
 conversion rows added H1 to H5. Each case below is kept with the test or run that now covers it,
 or with the work that will cover it. The figures of D1 to G10 are from the sign-off runs on commit
-af0511d, and those of E1 to H5 from the sign-off runs on commit 1f7fae6, unless a case names
+af0511d, and those of E1 to H5 from the sign-off runs on commit 5e0b16b, unless a case names
 another run.
 
 .. list-table::
@@ -316,15 +316,15 @@ another run.
        dark row after a 0.25 V row of another pixel.
      - minor
      - The fix of E1. The row row_memory holds it to 0.25 mV.
-     - memory bench at every corner: 0.005, 0.007 and 0.003 mV at tt, ss and ff.
+     - memory bench at every corner: 0.005, 0.007 and 0.004 mV at tt, ss and ff.
    * - E3
      - With no signal charge the bench pixel still steps the column by 5 to 16 mV at TX, 20 to 60
        counts at a gain of 4, so a converter zero with TX pulsed fails for the pixel.
      - serious
      - adc_zero will hold TX low. The datasheet gives the bench pixel's dark step as the pixel's
        figure.
-     - memory bench at every corner, printed: 4.9, 4.0 and 7.4 mV at tt, ss and ff. open:
-       adc_zero, with the conversion.
+     - memory bench at every corner, printed, read 20 us after TX: 4.9, 4.0 and 15.3 mV at tt,
+       ss and ff. open: adc_zero, with the conversion.
    * - E4
      - The datasheet's supply table is the amplify-phase transfer to OUT and leaves out what CDS
        removes.

@@ -135,7 +135,7 @@ Column settling
   the filter turned the charge of that dip into a 13 us tail. A linear filter keeps the dip's
   charge whatever its time constant, so the filter was made slower instead: about 10 pF of
   thin-oxide gate under the MIM capacitor, 13 pF in all, 53 us. The change from 2 to 12 us is
-  now 0.046 mV at tt and 0.135 mV at ff in the sign-off run of 1f7fae6.
+  now 0.046 mV at tt and 0.135 mV at ff in the sign-off run of 5e0b16b.
 - At ff and 85 C OUT droops by about 0.0075 mV/us at a gain of 4 after the column has stopped,
   with the column nearly flat, so the charge comes from leakage onto INN, which one unit of Cf
   integrates. The devices that leak were not separated. It is about half of the out_creep

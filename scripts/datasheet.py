@@ -764,7 +764,8 @@ def write(output, images, run, signoff, model=None):
     heading(lines, "Bench pixel")
     lines += ["The bench pixel's photodiode is a junction diode, not a pinned one, so TX keeps charging it from",
               "the floating diffusion in subthreshold and a row with no signal charge still steps the column.",
-              "The memory bench gives that step for a dark row of a pixel after another pixel's row. It is the",
+              "The memory bench gives that step for a dark row of a pixel after another pixel's row, read 20 us",
+              "after TX, so at 85 C it also holds the floating diffusion's leakage over that time. It is the",
               "bench pixel's own figure, not the column's.", ""]
     corner_table(lines, "Figure", PIXEL_ROWS, values)
     heading(lines, "Temperature and recalibration")

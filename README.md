@@ -28,8 +28,8 @@ StrongARM latch reads the sign of its output.
 
 ## Results
 
-Every figure below comes from the runs of `signoff run` on commit 1f7fae6 (2026-12-25), made by
-`bash .ci/run` on a clean clone in 32.5 minutes on 8 cores. `signoff/kaycol.toml` and
+Every figure below comes from the runs of `signoff run` on commit 5e0b16b (2026-12-26), made by
+`bash .ci/run` on a clean clone in 36.6 minutes on 8 cores. `signoff/kaycol.toml` and
 `signoff/kaycol_core.toml` end in `SIGNOFF PASS`, and all five planted faults (six entries) are
 caught. `signoff/kaycol_crossings.toml` ends in `SIGNOFF OPEN`: two rows are missed at one
 crossing, as described below, and stand in `signoff/pending`. Every row simulates the core
@@ -72,7 +72,7 @@ greatest. `doc/datasheet.rst` has the same runs in full, with their curves.
 | Gain-1 first row after a change from gain 4 | 0.99 to 1.01 | 0.9993 | | |
 | Gain-1 read noise, estimate (uV rms, stretch) | at most 400 | 434, missed | 368 | 489, missed |
 | Gain-1 gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00023 | 0.00024 |
-| Dark row's CDS step after another pixel's 0.25 V row, less after a dark row (mV) | at most 0.25 | 0.005 | 0.007 | 0.003 |
+| Dark row's CDS step after another pixel's 0.25 V row, less after a dark row (mV) | at most 0.25 | 0.005 | 0.007 | 0.004 |
 | Column load alone: lowest column level with the current within 2% (V) | at most 0.65 | 0.331 | 0.300 | 0.416 |
 | Model CDS gain at a gain of 1, 0.8 V step | 0.99 to 1.01 | 0.9994 | 0.9995 | 0.9994 |
 | Op-amp DC gain into 2 pF (dB) | at least 70 | 75.6 | 78.0 | 73.2 |
@@ -89,11 +89,11 @@ within 2% down to the sweep's end at 0.3 V.
 
 The settle bench holds the row until 22 us after TX and takes the final value over the last strobe
 period. It fails when OUT, averaged over each 100 ns strobe period, moves by more than 0.1 mV over
-the last 2 us, and it measures the settling time against that final value. The channel, change
-and model readout benches take OUT 20 us after TX, where OUT has stopped. Before this revision the
-settle bench took its final value 4.4 us after TX, while a 13 us tail of the column load was still
-under way. In the review's runs of that column with the row held to 26 us after TX, it settles in
-4.4 to 10.0 us at a gain of 4.
+the last 2 us, and it measures the settling time against that final value. The channel, change,
+memory and model readout benches take OUT 20 us after TX, where OUT has stopped. Before this
+revision the settle bench took its final value 4.4 us after TX, while a 13 us tail of the column
+load was still under way. In the review's runs of that column with the row held to 26 us after TX,
+it settles in 4.4 to 10.0 us at a gain of 4.
 
 Two stretch rows are missed and printed. The read noise at a gain of 1 is 434 and 489 uV at tt and
 ff, against 400 uV. The first stage's load devices dominate it at a noise gain of 2, and the core
@@ -105,9 +105,9 @@ two of the 20 drift samples, which sets the recalibration rule under "Using the 
 
 The table gives each signed-off row's worst figure at the three corners and the five crossings,
 on commit af0511d (the last sign-off, with the settle bench's final value 4.4 us after TX) and on
-1f7fae6. The settling row is given at the three corners and, apart, at the crossings.
+5e0b16b. The settling row is given at the three corners and, apart, at the crossings.
 
-| Row | Limit | Worst on af0511d | Worst on 1f7fae6 | Margin on 1f7fae6 |
+| Row | Limit | Worst on af0511d | Worst on 5e0b16b | Margin on 5e0b16b |
 |---|---|---|---|---|
 | Whole-channel CDS gain | 3.96 to 4.04 | 3.989 | 3.989 | 0.029 |
 | Channel power (uW) | at most 470 | 160.3 | 159.8 | 310.2 |
@@ -135,7 +135,7 @@ the crossing's out_creep of 0.43 mV. The column itself has stopped there: with t
 returned by a shorter reset PMOS, out_creep is 0.028 mV and settling 1.14 us at that crossing,
 but that PMOS leaks far too much at ff. The design failures, under Column settling, record the
 three attempts, and both rows stay open in `signoff/pending`. The settle bench of af0511d (final
-value 4.4 us after TX), run on the column of 1f7fae6, gives 1.176 us at that crossing.
+value 4.4 us after TX), run on the column of 5e0b16b, gives 1.176 us at that crossing.
 
 The five crossings of the specification's ranges (`signoff/kaycol_crossings.toml`) hold the short
 rows at the same limits. Their worst figures are below.
@@ -168,8 +168,8 @@ sampler, column load and latch are still schematics.
 
 The 100-sample mismatch runs of the trim bench at ss and ff, outside CI, are recorded in
 `doc/long_runs.rst`. In the run on af0511d every sample meets the offset rows, with 0.44 mV after
-trim at worst. The trim bench's offsets on 1f7fae6 are those of af0511d to within 0.01 mV, and
-that run was not repeated on 1f7fae6.
+trim at worst. The trim bench's offsets on 5e0b16b are those of af0511d to within 0.01 mV, and
+that run was not repeated on 5e0b16b.
 
 ## Using the channel
 
@@ -264,7 +264,7 @@ through `scripts/model_params.py`:
 The model bench (`scripts/model_bench.py`) compares the model with a transistor readout of the
 sampler and core at column steps of 0.05, 0.15 and 0.25 V at a gain of 4, and of 0.2, 0.5 and
 0.8 V at a gain of 1, taking OUT 20 us after each step. It prints agree_mv over both settings, and
-the model's gain at each. In the run on 1f7fae6 the gain-4 difference is 0.079, 0.017 and 0.071 mV
+the model's gain at each. In the run on 5e0b16b the gain-4 difference is 0.079, 0.017 and 0.071 mV
 at tt, ss and ff, and the gain-1 difference 0.010, 0.007 and 0.029 mV. The gain-4 difference is nearly the same at every step, which
 points to the reset level OUT0, where the model has no term for the charge that Srst injects as it
 opens. That charge lands on one unit of Cf at a gain of 4 and on four at a gain of 1.
@@ -274,7 +274,7 @@ opens. That charge lands on one unit of Cf at a gain of 4 and on four at a gain 
 `rtl/kaycol_trimlogic.sv` holds the search (`kaycol_sar`) and the decoder (`kaycol_trimdec`). The
 search's 15 registers clock on the falling edge of a gated clock. The kit's clock gate
 (sky130_fd_sc_hd__dlclkp_1) passes CLK only while CAL is high or START has changed since the last
-edge, so the logic draws 0.142 uW through a row at 10 MHz in the run on 1f7fae6.
+edge, so the logic draws 0.142 uW through a row at 10 MHz in the run on 5e0b16b.
 
 `tb/kaycol_trimlogic_tb.sv` runs the logic around the model in calibration mode with its tt
 parameters. It searches 396 offsets across and beyond the trim range, among them offsets just
@@ -284,10 +284,10 @@ also checks one decision a clock, CAL and DONE, the decoder at all 64 codes, a s
 DONE and a reset in the middle of a search. Fifteen of the searches raise START while CLK is high,
 and check that CAL rises at the second falling edge, not the first, and that the search then ends
 as usual. Its reset test fails on any unknown or floating output after reset. In the run on
-1f7fae6 it made 22,625 checks with no failure.
+5e0b16b it made 22,625 checks with no failure.
 
 `make flow` takes the logic through the stock OpenROAD flow on sky130hd (`flow/config.mk`), with a
-10 MHz clock and a 5% derate, repaired at the slow and fast corners. In the run on 1f7fae6 the
+10 MHz clock and a 5% derate, repaired at the slow and fast corners. In the run on 5e0b16b the
 result is 92 cells on a 50 um square. `scripts/gates_spice.py` types the routed netlist out as a subcircuit of the kit's
 standard cells with each net's routed capacitance, which the channel bench runs from its own
 supply source. The trim bench's mismatch runs keep the logic co-simulated in Icarus.
