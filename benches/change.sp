@@ -1,9 +1,11 @@
 * KAYCOL first row after a change from a gain of 4 to a gain of 1
+.include ../spice/kaycol_column.spice
 .include ../spice/kaycol_channel.spice
 .include models/kaycol_photodiode.spice
 .include include/code.inc
 .include include/refs.inc
 .include include/rowclock.inc
+.include include/ramp_idle.inc
 .param trow = 5u
 .param trow2 = 12u
 .param tgain = 10.5u
@@ -43,7 +45,7 @@ iph1 pd 0 pulse(0 1.98n {trow + 0.45u} 1n 1n {1u - 1n} 1)
 
 * Whole channel at code 0
 xch vdd vddpix 0 pd tx rstb sel pix col vcm vref scol scolb srst cal clk
-+ s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q out gain kaycol_channel
++ s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q out gain ramp az cmp kaycol_channel
 
 .control
 set num_threads = 1

@@ -1,29 +1,39 @@
-* KAYCOL channel readout with calibration
+* KAYCOL channel readout with calibration and conversion
+.include ../spice/kaycol_column.spice
 .include ../spice/kaycol_channel.spice
 .include models/kaycol_photodiode.spice
-.include ../build/flow/kaycol_trimlogic_gates.spice
+.include models/kaycol_collogic_cosim.spice
 .include include/refs.inc
 .include include/gain.inc
-.include include/row.inc
 .include include/calclock.inc
 .param tramp = 10u
 .param tcal0 = 25u
 .param tsettle = {tcal0 + 6 * tclk + 5u}
 .param trow = {tsettle + 20u}
+.param trow2 = 1
+.include include/ramp.inc
+
+* Bench photodiode: 1 um2 for the 0.25 V step, 4 um2 for the 0.8 V step of a gain of 1
+.param txon = 1
+.param pdarea = {gainsel > 0.5 ? 4 : 1}
+.param qscale = {gainsel > 0.5 ? 6.3 / 1.98 : 1}
+.param vstepnom = {gainsel > 0.5 ? 0.8 : 0.25}
+.include include/convrow.inc
+xpd pd 0 kaycol_photodiode area = {pdarea} perim = {4 * sqrt(pdarea)} qsig = {qscale * 1.98e-15}
++ tstart = {trow + 0.45u} tstop = {trow + 1.45u}
+
 .csparam tsettlec = {tsettle}
 .csparam trowc = {trow}
-.csparam tend = {trow + 21.7u}
 .csparam vddc = {vdd}
 .csparam vstepnomc = {vstepnom}
+.csparam tperiodc = {tperiod}
 
 * Supplies ramp from zero, so the bias starts as at power-up
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vddpix vddpix 0 pwl(0 0 {tramp} {vddpix})
 
 * Reset switch opens for the search and closes after it
-vsrst srst_src 0 pwl(0 {vdd} {tcal0 - 1u} {vdd} {tcal0 - 1u + 5n} 0 {tsettle} 0 {tsettle + 5n} {vdd}
-+ {trow + 1.55u} {vdd} {trow + 1.55u + 2n} 0)
-rsrst srst_src srst 200
+vsrstcal srst_adj 0 pwl(0 0 {tcal0 - 1u} 0 {tcal0 - 1u + 5n} {-vdd} {tsettle} {-vdd} {tsettle + 5n} 0)
 
 * Search clock, then the row strobe at 10 MHz
 vclkrow clkrow clkcal pulse(0 {vdd} {trow} 1n 1n 49n 100n)
@@ -35,14 +45,19 @@ rrstn rstn_src rstn 1k
 vstart start_src 0 pwl(0 0 18u 0 18.005u {vdd})
 rstart start_src start 1k
 
-* Whole channel and the routed trim logic on its own supply source
+* Whole channel
 xch vdd vddpix 0 pd tx rstb sel pix col vcm vref scol scolb srst cal clk
-+ s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q out gain kaycol_channel
-vlogic vdd vddlogic 0
-xlogic clk rstn start q s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 cal done vddlogic 0 kaycol_trimlogic_gates
++ s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q out gain ramp az cmp kaycol_channel
+ccmpwire cmp 0 5f
+
+* Column logic, co-simulated: the trim search through calibration, then the counter in the row
+* The post script adds the routed gates' power at tt.
+xlogic clk cclken rstn start q run up cmp s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 cal done
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 vdd 0 kaycol_collogic_cosim
 
 .control
 set num_threads = 1
+let tend = trowc + 22.6u
 tran 10n $&tend 0 2u
 let vhalf = vddc / 2
 let t0 = trowc
@@ -76,8 +91,8 @@ let code = units - 32
 * CDS gain: before the step, and one strobe period 20 us after TX, where the settle bench shows OUT stopped
 let tb1 = t0 + 1.555u
 let tb2 = t0 + 1.595u
-let ta1 = t0 + 21.55u
-let ta2 = t0 + 21.65u
+let ta1 = t0 + 22.45u
+let ta2 = t0 + 22.55u
 meas tran out_before avg v(out) from = $&tb1 to = $&tb2
 meas tran col_before avg v(col) from = $&tb1 to = $&tb2
 meas tran out_after avg v(out) from = $&ta1 to = $&ta2
@@ -99,28 +114,43 @@ if column_step_mv < step_floor_mv
   quit 1
 end
 
-* Power of both supplies through the row, latch strobed at 10 MHz
-let tp1 = t0 + 0.05u
-let tp2 = t0 + 4.95u
+* Conversion result held by the counter
+let tread = t0 + 14.4u
+let result = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  meas tran rd$bit find v(d$bit) at = $&tread
+  if rd$bit > vhalf
+    let result = result + weight
+  end
+  let weight = 2 * weight
+end
+meas tran rd10 find v(d10) at = $&tread
+if rd10 > vhalf
+  let result = result - 1024
+end
+
+* Power of both supplies over one row with conversion, latch strobed at 10 MHz
+* The co-simulated logic draws nothing; the post script adds the routed logic's share.
+let tp2 = t0 + tperiodc
 let pcore = -v(vdd) * i(vdd)
 let ppix = -v(vddpix) * i(vddpix)
-let plogic = v(vddlogic) * i(vlogic)
-meas tran power_core avg pcore from = $&tp1 to = $&tp2
-meas tran power_pixel avg ppix from = $&tp1 to = $&tp2
-meas tran power_logic avg plogic from = $&tp1 to = $&tp2
-let power_uw = 1e6 * (power_core + power_pixel)
-let logic_power_uw = 1e6 * power_logic
+meas tran power_core avg pcore from = $&t0 to = $&tp2
+meas tran power_pixel avg ppix from = $&t0 to = $&tp2
+let power_row_uw = 1e6 * (power_core + power_pixel)
 
 * Keep the row for the datasheet
 let row_out = v(out)
 let row_col = v(col)
-wrdata channel_row.txt row_out row_col
+let row_ramp = v(ramp)
+let row_cmp = v(cmp)
+wrdata channel_row.txt row_out row_col row_ramp row_cmp
 
 print code
 print vos_trimmed_mv
 print column_step_mv
 print gain
-print power_uw
-print logic_power_uw
+print result
+print power_row_uw
 .endc
 .end

@@ -8,7 +8,7 @@ vvcm vcm_src 0 0.35
 rvcm vcm_src vcm 1k
 
 * Core as a follower at VCM
-xcore vdd 0 vcm out out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
+xcore vdd 0 vcm out out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
 cload out 0 2p
 
 * Bias copy into a source at the column load's diode level

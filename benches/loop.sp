@@ -2,6 +2,7 @@
 .include include/code.inc
 .include include/refs.inc
 .include include/gain.inc
+.include include/ramp_idle.inc
 .param vcolumn = {vddpix - 1.6}
 .param vshift = 0
 .csparam vshiftc = {vshift}
@@ -21,8 +22,11 @@ vclk clk 0 0
 * Sampler, core and latch with the loop broken at OUT
 vtrial inp vcm dc 0 ac 0
 xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
-xcore vdd 0 inp inn outc cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
+xcore vdd 0 inp inn outc cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
 xlatch vdd 0 clk out vref q qb kaycol_latch
+
+* Comparator on OUT in auto-zero, its coupling capacitor beside the 2 pF
+xcomp vdd 0 out ramp az ibcmp cmp kaycol_sscomp
 xload colsink ibcol 0 kaycol_colload
 vsink colsink 0 {vcolumn}
 

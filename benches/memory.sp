@@ -1,9 +1,11 @@
 * KAYCOL column memory of the previous row
+.include ../spice/kaycol_column.spice
 .include ../spice/kaycol_channel.spice
 .include models/kaycol_photodiode.spice
 .include include/code.inc
 .include include/gain.inc
 .include include/rowclock.inc
+.include include/ramp_idle.inc
 .param trow = 5u
 .param trowb = {trow + 5u}
 .csparam trowc = {trow}
@@ -75,7 +77,7 @@ xpdb1 pdb1 0 kaycol_photodiode area = 1 perim = 4 qsig = 0
 xpixb1 vddpix 0 pdb1 txb1 rstbb1 selb1 pix1 kaycol_pixel
 xwire1 pix1 col1 column_wire
 xch1 vdd vddpix 0 pda1 txa1 rstba1 sela1 pix1 col1 vcm vref scol1 scolb1 srst1 cal clk
-+ s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q1 out1 gain kaycol_channel
++ s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q1 out1 gain ramp az cmp1 kaycol_channel
 cload1 out1 0 2p
 
 * Copy 2: pixel A dark
@@ -84,7 +86,7 @@ xpdb2 pdb2 0 kaycol_photodiode area = 1 perim = 4 qsig = 0
 xpixb2 vddpix 0 pdb2 txb2 rstbb2 selb2 pix2 kaycol_pixel
 xwire2 pix2 col2 column_wire
 xch2 vdd vddpix 0 pda2 txa2 rstba2 sela2 pix2 col2 vcm vref scol2 scolb2 srst2 cal clk2
-+ s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q2 out2 gain kaycol_channel
++ s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q2 out2 gain ramp az cmp2 kaycol_channel
 cload2 out2 0 2p
 
 .control

@@ -5,6 +5,10 @@
 .include include/gain.inc
 .options sparse
 .param vcolumn = {vddpix - 1.6}
+* conv 1 runs the conversion's noise: the amplify phase and the comparator, no reset sample
+.param conv = 0
+.csparam convc = {conv}
+.param vramp0 = 1.25
 
 * Supplies, pixel selected and out of reset, TX off
 vdd vdd 0 {vdd}
@@ -22,8 +26,33 @@ xpix vddpix 0 pd tx rstb sel pix kaycol_pixel
 xpd pd 0 kaycol_photodiode
 xload col ibcol 0 kaycol_colload
 xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
-xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
+xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
 xlatch vdd 0 clk out vref q qb kaycol_latch
+
+* Comparator on OUT in auto-zero, as the analog row holds it
+vramp ramp 0 {vramp0}
+vaz az 0 {vdd}
+xcomp vdd 0 out ramp az ibcmp cmp kaycol_sscomp
+
+* Second comparator at its trip point for the conversion's run, from a quiet OUT and the ramp line
+* Each gate is held at its drain's level at DC only, as auto-zero leaves it.
+vcout cout 0 dc 0.85 ac 0
+vcramp cramp_src 0 {vramp0}
+rcrdrv cramp_src crl0 100
+rcrl1 crl0 crl1 500
+ccrl1 crl1 0 0.5p
+rcrl2 crl1 crl2 500
+ccrl2 crl2 0 0.5p
+rcrl3 crl2 crl3 500
+ccrl3 crl3 0 0.5p
+rcrl4 crl3 cramp 500
+ccrl4 cramp 0 0.5p
+vcaz caz 0 0
+icbias vdd cibcmp 1.84u
+xcompn vdd 0 cout cramp caz cibcmp ccmp kaycol_sscomp
+ccmpn ccmp 0 7f
+lcsum xcompn.sum xcompn.o1 1g
+lcref xcompn.ref xcompn.dref 1g
 
 * Hold FD at its reset level and OUT at INN, both at DC only
 lfd xpix.fd fd_hold 1t
@@ -87,6 +116,20 @@ let z = mag(v(out))
 wrdata amp.scol.z.txt z
 alter iscol acmag = 0
 alter vnoisein acmag = 1
+
+* Conversion: the comparator at its trip point, referred to its OUT input, in place of the reset sample
+if convc > 0.5
+  let b[0] = 0
+  foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
+    let f1 = 1e3 * exp(ln(10) * b / 4)
+    let f2 = 1e3 * exp(ln(10) * (b + 1) / 4)
+    noise v(xcompn.o1) vcout dec 20 $&f1 $&f2 1
+    print all > comp.noise.$band
+    destroy all
+    let b = b + 1
+  end
+  quit 0
+end
 
 * Reset phase, the sample that Srst leaves on INN against the column
 alter vsrst dc = $&vddc

@@ -9,7 +9,7 @@ vvcm vcm_src 0 0.35
 rvcm vcm_src vcm 1k
 
 * Open loop: core into 2 pF, OUT closed to INN at DC only, AC injected on INN
-xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
+xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
 cload out 0 2p
 ldc out inn 1g
 cinj inn injn 1
@@ -22,7 +22,7 @@ rstep step_src step 1k
 xcin innstep step sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xcf innstep outstep sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 lstep outstep innstep 1g
-xcorestep vdd 0 vcm innstep outstep cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcolstep kaycol_core
+xcorestep vdd 0 vcm innstep outstep cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcolstep ibcmpstep kaycol_core
 vibcolstep ibcolstep 0 1.1
 cloadstep outstep 0 2p
 

@@ -3,6 +3,7 @@
 .include include/code.inc
 .include include/refs.inc
 .include include/gain.inc
+.include include/ramp_idle.inc
 
 * Supplies with AC off, pixel selected and out of reset, TX off
 vdd vdd 0 dc {vdd} ac 0
@@ -20,8 +21,11 @@ xpix vddpix 0 pd tx rstb sel pix kaycol_pixel
 xpd pd 0 kaycol_photodiode
 xload col ibcol 0 kaycol_colload
 xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
-xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
+xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
 xlatch vdd 0 clk out vref q qb kaycol_latch
+
+* Comparator on OUT in auto-zero, its coupling capacitor beside the 2 pF
+xcomp vdd 0 out ramp az ibcmp cmp kaycol_sscomp
 
 * Hold FD at its reset level and OUT at INN, both at DC only
 lfd xpix.fd fd_hold 1t

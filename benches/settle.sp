@@ -1,4 +1,5 @@
 * KAYCOL settling after a pixel step
+.include ../spice/kaycol_column.spice
 .include ../spice/kaycol_channel.spice
 .include models/kaycol_photodiode.spice
 .include include/code.inc
@@ -6,6 +7,7 @@
 .include include/gain.inc
 .include include/row.inc
 .include include/rowclock.inc
+.include include/ramp_idle.inc
 .param trow = 5u
 .csparam ttx = {trow + 1.6u}
 .csparam tstrobe = {trow}
@@ -25,7 +27,7 @@ rsrst srst_src srst 200
 
 * Whole channel at code 0
 xch vdd vddpix 0 pd tx rstb sel pix col vcm vref scol scolb srst cal clk
-+ s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q out gain kaycol_channel
++ s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 q out gain ramp az cmp kaycol_channel
 
 .control
 set num_threads = 1

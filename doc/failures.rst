@@ -219,3 +219,33 @@ Benches
 - The loop bench first took the voltage-injection ratio the wrong way round, and gave a 32 MHz
   crossover and 31 degrees in the reset phase. With Tv = -V(amplifier side)/V(return side) the
   method matches an exact loop on a hand-solved test circuit.
+
+Conversion
+----------
+
+- The first comparator used low-threshold pfets in its auto-zero transmission gates. At ff and
+  85 C they leaked the summing gate away when it rose near VDD late in a row, so the switches
+  now pair an nfet_01v8_lvt with a standard pfet_01v8.
+- The core's layout failed Magic's and KLayout's metal-1 spacing once MC2 (IBCMP) joined the
+  PMOS row: moving the start-up chain 2.6 um to the right put its NSU via 0.28 um from the strap
+  that ties the right NMOS ring to VSS. The strap and its via array were lowered by 0.5 um.
+- The column logic routed at 88 um square at the flow's 35% utilisation. At 60% and a placement
+  density of 0.75 it is 68 um square with positive slack on both clocks.
+- The channel bench first selected the routed gates at 1.8 V and the co-simulated logic
+  elsewhere with `.if`. Any `.if` in a deck, even `.if (0)`, left the kit's own model parameters
+  undefined in ngspice, and the run stopped. With the gates (310 cells) at every corner, one
+  channel run at tt had not finished after 11 minutes, against 8.4 minutes with the 80 cells of
+  the trim logic alone. The channel bench now co-simulates the column logic at every corner, and
+  its post script runs the routed gates at tt in a deck of their own (a search, an idle row and
+  a 128-cycle CCLK burst), which adds the logic's and the counter's power.
+- The conversion's read-noise estimate first referred the comparator's noise to OUT band by band,
+  through each band's own gain. Above the first stage's 2 MHz pole that gain falls, and the
+  estimate read 1,347 uV at tt. The comparator decides on its whole output noise, so the noise
+  is now referred through the gain of the lowest band (34 at tt), which gives 272 uV.
+- The counter bench first stepped OUT 80 ns before the reset conversion. With the comparator's
+  107 ns delay from its block runs, a trip that the bench expected before the window fell inside
+  it, and two checks failed. OUT now moves 130 ns before the window, after the ramp's step.
+- The ramp's include first held two rows for every deck, so the comparator's decision bench
+  closed auto-zero again 14.5 us into its run, in the middle of its hold at one count below the
+  trip, and read a wrong decision at ss. Each deck now places its second row, far away when it
+  has only one.

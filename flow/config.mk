@@ -1,16 +1,18 @@
-# KAYCOL trim logic flow
+# KAYCOL column logic flow
 
 PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 # Design and kit
-export DESIGN_NAME = kaycol_trimlogic
+export DESIGN_NAME = kaycol_collogic
 export PLATFORM = sky130hd
 export WORK_HOME = $(PROJECT_ROOT)/build/flow
 
 # Read the RTL as it stands, through slang
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/kaycol_sar.sv \
   $(PROJECT_ROOT)/rtl/kaycol_trimdec.sv \
-  $(PROJECT_ROOT)/rtl/kaycol_trimlogic.sv
+  $(PROJECT_ROOT)/rtl/kaycol_trimlogic.sv \
+  $(PROJECT_ROOT)/rtl/kaycol_count.sv \
+  $(PROJECT_ROOT)/rtl/kaycol_collogic.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
@@ -22,10 +24,10 @@ export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.2
 
 # Keep the die small
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 60
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.65
+export PLACE_DENSITY = 0.75
 
 # Run on one thread
 export NUM_CORES = 1

@@ -24,6 +24,7 @@ namespace eval kaycol_bias {
     variable pin_vbp 20.0
     variable pin_vbc 24.0
     variable pin_ibcol 28.0
+    variable pin_ibcmp 32.0
     variable x_mr2 11.0
 
     proc rect {layer x1 y1 x2 y2} {
@@ -98,7 +99,7 @@ namespace eval kaycol_bias {
 
     proc draw {} {
         foreach name {pmos_w pmos_l core_w core_l start_w start_l mr2_w mr2_l mr3_w mr3_l
-                ms_w ms_l rb_leg rb_dummy_l cell_w cell_h pin_vbp pin_vbc pin_ibcol x_mr2} {
+                ms_w ms_l rb_leg rb_dummy_l cell_w cell_h pin_vbp pin_vbc pin_ibcol pin_ibcmp x_mr2} {
             variable $name
         }
         set pfet sky130::sky130_fd_pr__pfet_01v8
@@ -129,23 +130,25 @@ namespace eval kaycol_bias {
         set y_pmos 17.1
         set pmos_ring_top 19.2
         set y_ibcol 19.9
+        set y_ibcmp 20.5
 
         # Place the PMOS current family
         # One row of equal fingers in three diffusions: dummy and MR1, MB3 and MB4
-        # interleaved ABBAABBAAB, MC1 and dummy.
+        # interleaved ABBAABBAAB, MC1, MC2 and dummy.
         set nf_side 3
         set nf_pair 10
+        set nf_copy 5
         set row_left 3.3
         set x_left [expr {$row_left + [diff_w $nf_side $pmos_l] / 2.0}]
         set x_pair [expr {$row_left + [diff_w $nf_side $pmos_l] + 0.4 + [diff_w $nf_pair $pmos_l] / 2.0}]
-        set x_right [expr {$x_pair + [diff_w $nf_pair $pmos_l] / 2.0 + 0.4 + [diff_w $nf_side $pmos_l] / 2.0}]
+        set x_right [expr {$x_pair + [diff_w $nf_pair $pmos_l] / 2.0 + 0.4 + [diff_w $nf_copy $pmos_l] / 2.0}]
         device $pfet XPL $x_left $y_pmos w $pmos_w l $pmos_l nf $nf_side guard 0 full_metal 1
         device $pfet XPA $x_pair $y_pmos w $pmos_w l $pmos_l nf $nf_pair guard 0 full_metal 1
-        device $pfet XPR $x_right $y_pmos w $pmos_w l $pmos_l nf $nf_side guard 0 full_metal 1
+        device $pfet XPR $x_right $y_pmos w $pmos_w l $pmos_l nf $nf_copy guard 0 full_metal 1
 
         # Place the start-up chain
         # MS1A, MS1B and MS1C share one diffusion as three fingers in series.
-        set x_start [expr {$x_right + [diff_w $nf_side $pmos_l] / 2.0 + 1.0 + [diff_w 3 $start_l] / 2.0}]
+        set x_start [expr {$x_right + [diff_w $nf_copy $pmos_l] / 2.0 + 1.0 + [diff_w 3 $start_l] / 2.0}]
         device $pfet XPS $x_start $y_pmos w $start_w l $start_l nf 3 guard 0 full_metal 1
 
         # Surround the PMOS with an n-well ring
@@ -160,12 +163,12 @@ namespace eval kaycol_bias {
         set pad_hi [expr {$y_pmos - $pmos_w / 2.0 - 0.205}]
         set y_bar [expr {($pad_lo + $pad_hi) / 2.0}]
         set bar_left [expr {[gate_x $x_left $nf_side $pmos_l 1] - $pmos_l / 2.0 + 0.02}]
-        set bar_right [expr {[gate_x $x_right $nf_side $pmos_l 1] + $pmos_l / 2.0 - 0.02}]
+        set bar_right [expr {[gate_x $x_right $nf_copy $pmos_l 3] + $pmos_l / 2.0 - 0.02}]
         rect metal1 $bar_left $pad_lo $bar_right $pad_hi
 
         # Tie the dummy gates to the ring
         set top_pad_lo [expr {$y_pmos + $pmos_w / 2.0 + 0.205}]
-        foreach x [list [gate_x $x_left $nf_side $pmos_l 0] [gate_x $x_right $nf_side $pmos_l 2]] {
+        foreach x [list [gate_x $x_left $nf_side $pmos_l 0] [gate_x $x_right $nf_copy $pmos_l 4]] {
             rect metal1 [expr {$x - $pmos_l / 2.0 + 0.02}] $top_pad_lo \
                 [expr {$x + $pmos_l / 2.0 - 0.02}] [expr {$top_pad_lo + 0.23}]
             rect metal1 [expr {$x - 0.24}] $top_pad_lo [expr {$x + 0.24}] $pmos_ring_top
@@ -177,8 +180,8 @@ namespace eval kaycol_bias {
         foreach j {0 1 3} {
             stub [col_x $x_left $nf_side $pmos_l $j] $y_up $pmos_ring_top
         }
-        foreach j {0 2 3} {
-            stub [col_x $x_right $nf_side $pmos_l $j] $y_up $pmos_ring_top
+        foreach j {0 2 4 5} {
+            stub [col_x $x_right $nf_copy $pmos_l $j] $y_up $pmos_ring_top
         }
         foreach j {1 3 5 7 9} {
             stub [col_x $x_pair $nf_pair $pmos_l $j] $y_up $pmos_ring_top
@@ -198,12 +201,20 @@ namespace eval kaycol_bias {
         stub [col_x $x_start 3 $start_l 3] $y_pmos $y_nsu
 
         # Bring IBCOL to its pin
-        set x_ibcol [col_x $x_right $nf_side $pmos_l 1]
+        set x_ibcol [col_x $x_right $nf_copy $pmos_l 1]
         stub $x_ibcol $y_up $y_ibcol
         via1 $pin_ibcol $y_ibcol
         rect metal1 [expr {$x_ibcol - 0.16}] [expr {$y_ibcol - 0.17}] [expr {$pin_ibcol + 0.16}] \
             [expr {$y_ibcol + 0.17}]
         pin IBCOL $pin_ibcol [expr {$y_ibcol - 0.16}] $cell_h
+
+        # Bring IBCMP to its pin
+        # Its jog runs above IBCOL's and crosses IBCOL's pin on metal1.
+        set x_ibcmp [col_x $x_right $nf_copy $pmos_l 3]
+        stub $x_ibcmp $y_up $y_ibcmp
+        via1 $pin_ibcmp $y_ibcmp
+        bus $y_ibcmp [expr {$x_ibcmp - 0.16}] [expr {$pin_ibcmp + 0.16}]
+        pin IBCMP $pin_ibcmp [expr {$y_ibcmp - 0.16}] $cell_h
 
         # Tie the start-up gates to VSS
         set start_pad_lo [expr {$y_pmos + $start_w / 2.0 + 0.205}]
@@ -360,9 +371,12 @@ namespace eval kaycol_bias {
         rect metal1 0.1 [expr {$pmos_ring_bottom - 0.15}] [expr {$pmos_ring_left + 0.15}] \
             [expr {$pmos_ring_top + 0.15}]
         rect via1 0.25 $pmos_ring_bottom 0.95 $pmos_ring_top
+        # The VSS strap stops below the ring's top, because NSU drops onto its bus just above
+        # and wide metal1 needs 0.28 um of space.
+        set strap_top [expr {$nmos_ring_top - 0.5}]
         rect metal1 [expr {$right_ring_right - 0.15}] [expr {$nmos_ring_bottom - 0.15}] \
-            [expr {$cell_w - 0.1}] [expr {$nmos_ring_top + 0.15}]
-        rect via1 [expr {$cell_w - 0.95}] $nmos_ring_bottom [expr {$cell_w - 0.25}] $nmos_ring_top
+            [expr {$cell_w - 0.1}] $strap_top
+        rect via1 [expr {$cell_w - 0.95}] $nmos_ring_bottom [expr {$cell_w - 0.25}] [expr {$strap_top - 0.15}]
 
         select clear
         box 0 0 0 0

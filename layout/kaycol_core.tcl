@@ -89,8 +89,9 @@ riser INP 40.0 $top_ota $core_h
 riser INN 44.0 $top_ota $core_h
 riser OUT 48.0 $top_ota $core_h
 
-# Label the bias output and the trim inputs on their pins
+# Label the bias outputs and the trim inputs on their pins
 tag IBCOL metal2 27.7 [expr {$core_h - 0.8}] 28.3 $core_h
+tag IBCMP metal2 31.7 [expr {$core_h - 0.5}] 32.3 $core_h
 set trim_pins {S1 8.0 S2 11.0 S3 14.0 S4 17.0 S5 20.0 S6 23.0 S7 26.0 B0 29.0 B1 32.0 B2 35.0 CAL 38.0}
 foreach {name x} $trim_pins {
     tag $name metal2 [expr {$x - 0.3}] $y_dac [expr {$x + 0.3}] [expr {$y_dac + 0.8}]

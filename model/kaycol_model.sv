@@ -169,6 +169,15 @@ module kaycol_model (
     return 0.5 * (low + high);
   endfunction
 
+  // Column step that takes OUT from OUT0 to a level, the same balance solved the other way
+  function automatic real column_step(input real out0, input real level);
+    real feedback;
+    real input_load;
+    feedback = setting ? cf1 : cf;
+    input_load = setting ? cin1 : cin;
+    return (level - out0 + (1.0 + (cs + input_load) / feedback) * (vin(level) - vin(out0))) / (cs / feedback);
+  endfunction
+
   // Unity feedback: OUT settles where Vin(OUT) = VCM - OUT
   //   The DC run's transfer carries its own code's offset, so it is moved to code c.
   function automatic real reset_level(input int c);
@@ -242,6 +251,76 @@ module kaycol_model (
   always @(posedge clk) if (loaded) begin
     out = output_now();
     q <= (out > vref);
+  end
+
+endmodule
+
+// KAYCOL single-slope comparator model
+
+module kaycol_sscomp_model (
+  input  logic az,
+  input  real  vout,
+  input  real  vramp,
+  output logic cmp
+);
+
+  // Block-run parameters
+  real delay0;    // delay at the ramp's slope, OUT step 0 (ns)
+  real delay05;   // the same at a 0.5 V OUT step (ns)
+  real delay1;    // the same at a 1.0 V OUT step (ns)
+  logic loaded = 1'b0;
+
+  // Read the parameter file
+  initial begin : load
+    string path;
+    logic [8*16-1:0] key;
+    int fd;
+    int seen;
+    seen = 0;
+    if (!$value$plusargs("kaycol_conv=%s", path))
+      $fatal(1, "kaycol_sscomp_model: no +kaycol_conv=FILE");
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "kaycol_sscomp_model: cannot open %s", path);
+    while ($fscanf(fd, "%s", key) == 1) begin
+      case (key)
+        "delay0":  seen += $fscanf(fd, "%f", delay0);
+        "delay05": seen += 2 * $fscanf(fd, "%f", delay05);
+        "delay1":  seen += 4 * $fscanf(fd, "%f", delay1);
+        default: $fatal(1, "kaycol_sscomp_model: unknown parameter %0s in %s", key, path);
+      endcase
+    end
+    $fclose(fd);
+    if (seen != 7 || delay0 <= 0.0 || delay05 <= 0.0 || delay1 <= 0.0)
+      $fatal(1, "kaycol_sscomp_model: incomplete parameters in %s", path);
+    loaded = 1'b1;
+  end
+
+  // Delay against the OUT step, through the three block runs
+  function automatic real delay_at(input real step);
+    return delay0 * (step - 0.5) * (step - 1.0) / 0.5
+         - delay05 * step * (step - 1.0) / 0.25
+         + delay1 * step * (step - 0.5) / 0.5;
+  endfunction
+
+  // Summing gate against its auto-zero level, in volts at OUT
+  //   The gate moves by k(OUT - OUTaz) + k(RAMP - RAMPaz), and the stage trips where that is 0.
+  real out_az;
+  real ramp_az;
+  logic below = 1'b0;
+
+  initial cmp = 1'b0;
+
+  always @(az or vout or vramp or loaded) if (loaded) begin
+    if (az) begin
+      out_az = vout;
+      ramp_az = vramp;
+      below = 1'b0;
+      cmp <= 1'b0;
+    end else if (((vout - out_az) + (vramp - ramp_az) < 0.0) != below) begin
+      below = !below;
+      cmp <= #(delay_at(vout - out_az)) below;
+    end
   end
 
 endmodule

@@ -33,6 +33,18 @@ STEPS1 = (200, 500, 800)
 MODEL_FIGURES = ([f"out_{kind}_{step}" for step in STEPS for kind in ("model", "transistor")]
                  + [f"out_{kind}_g1_{step}" for step in STEPS1 for kind in ("model", "transistor")]
                  + ["agree_mv", "agree4_mv", "agree1_mv", "gain", "gain1", "inl_pct"])
+CONVERSION_FIGURES = ["adc_agree_counts", "adc_dnl", "adc_inl", "comparator_delay0_ns", "comparator_delay05_ns",
+                      "comparator_delay1_ns"]
+CONVERSION_ROWS = [("adc_gain", "Gain against Cs/Cf over the count size"), ("adc_zero", "Result with TX held low (counts)"),
+                   ("comp_delay_skew", "Delay skew, signal against reset conversion (counts)"),
+                   ("adc_fpn", "Fixed-pattern sigma, 20 samples (counts)"),
+                   ("adc_read_noise", "Read noise at the column, estimate (uV rms)"),
+                   ("adc_dnl", "DNL, model (counts)"), ("adc_inl", "INL, model (counts)"),
+                   ("comp_decision", "Wrong decisions 1 count from the trip")]
+ADC_SUPPLY_ROWS = [("adc_supply_vdd_10k", "VDD, 10 kHz"), ("adc_supply_vdd_1meg", "VDD, 1 MHz"),
+                   ("adc_supply_vddpix_10k", "VDDPIX, 10 kHz"), ("adc_supply_vddpix_1meg", "VDDPIX, 1 MHz")]
+# A count at the column in gain 4: the ramp's 1.1 V over 1,024 counts, over the CDS gain
+COUNT_AT_COLUMN_MV = 1.1 / 1024 / 4 * 1e3
 OPAMP_ROWS = [("opamp_dc_gain", "DC gain (dB)"), ("opamp_ugf", "Unity-gain frequency (MHz)"),
               ("opamp_slew", "Slew rate (V/us)")]
 PSRR_ROWS = [("psrr_vdd_10k", "VDD, 10 kHz"), ("psrr_vdd_1meg", "VDD, 1 MHz"),
@@ -41,7 +53,9 @@ PSRR_CDS_ROWS = [("psrr_cds_vdd_10k", "VDD, 10 kHz"), ("psrr_cds_vdd_1meg", "VDD
                  ("psrr_cds_vddpix_10k", "VDDPIX, 10 kHz"), ("psrr_cds_vddpix_1meg", "VDDPIX, 1 MHz")]
 PIXEL_ROWS = [("pixel_dark_step", "Column step of a dark row (mV)")]
 # The channel bench holds its row until 20 us after TX
-ROW_US = 21.7
+# The channel bench's row plotted from its start, and its run's end after that start
+ROW_US = 22.6
+RUN_AFTER_ROW_US = 22.6
 DRIFT_FIGURES = ["code27", "vos27_mv", "vos_cold_mv", "vos_hot_mv", "step27_mv"]
 COLD, HOT, ROOM = -40.0, 85.0, 27.0
 WORST_UNTRIMMED_MV = 15.0
@@ -435,7 +449,8 @@ def read_model(folder):
     for agree, name in ((agree4, "agree4_mv"), (agree1, "agree1_mv"), (max(agree4, agree1), "agree_mv")):
         if abs(agree - figures[name]) > 2e-3:
             raise Bad(f"{folder}: the outputs differ by {agree:.4f} mV, but the bench printed {name} = {figures[name]:g}")
-    return {"figures": figures, "deviation": deviation}
+    figures.update(read_prints(folder / "command.log", CONVERSION_FIGURES))
+    return {"figures": figures, "deviation": deviation, "transfer": read_transfer(folder / "conv_transfer.txt")}
 
 
 def read_drift(spec):
@@ -589,14 +604,63 @@ def plot_dac(spec, folder, stamp):
 
 
 def plot_row(spec, folder, stamp):
-    time, out, col = read_columns(spec / "channel/tt/channel_row.txt", 2)
-    start = max(time) - ROW_US * 1e-6
-    keep = [i for i, t in enumerate(time) if t >= start]
+    time, out, col, ramp, cmp = read_columns(spec / "channel/tt/channel_row.txt", 4)
+    start = max(time) - RUN_AFTER_ROW_US * 1e-6
+    keep = [i for i, t in enumerate(time) if start <= t <= start + ROW_US * 1e-6]
     plt, figure, axis = new_figure()
-    axis.plot([(time[i] - start) * 1e6 for i in keep], [out[i] for i in keep], label="OUT")
-    axis.plot([(time[i] - start) * 1e6 for i in keep], [col[i] for i in keep], label="COL")
-    finish(axis, "time in the row (us)", "V", "One row after calibration, tt")
+    for values, label in ((out, "OUT"), (col, "COL"), (ramp, "RAMP"), (cmp, "CMP")):
+        axis.plot([(time[i] - start) * 1e6 for i in keep], [values[i] for i in keep], label=label)
+    finish(axis, "time in the row (us)", "V", "One row with conversion after calibration, tt")
     return save(plt, figure, folder / "channel_row.png", stamp)
+
+
+def read_conversions(spec):
+    """Transistor conversions at each corner: (column step in mV, result in counts) from the conversion benches."""
+    found = {}
+    for corner in CORNERS:
+        points = []
+        rows = spec / "convert" / f"{corner}_mode_1.0" / "conv_rows.txt"
+        if rows.is_file():
+            values = read_prints(rows, ["step1", "step2", "result1", "result2"])
+            points += [(1e3 * values[f"step{row}"], values[f"result{row}"]) for row in (1, 2)]
+        for signal in ("0.0", "1.0"):
+            log = spec / "adc" / f"{corner}_signal_{signal}" / "run.log"
+            if log.is_file():
+                values = read_prints(log, ["column_step_mv", "result"])
+                points.append((values["column_step_mv"], values["result"]))
+        if points:
+            found[corner] = sorted(points)
+    return found
+
+
+def read_transfer(path):
+    """The model's conversion transfer: each code and the column step where it begins."""
+    if not path.is_file():
+        raise Bad(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            rows.append((int(words[0]), float(words[1])))
+        except (ValueError, IndexError):
+            raise Bad(f"{path}:{number}: cannot read '{line.strip()}'") from None
+    if len(rows) < 2:
+        raise Bad(f"{path} has fewer than two codes")
+    return rows
+
+
+def plot_conversion(models, points, folder, stamp):
+    plt, figure, axis = new_figure()
+    for corner in CORNERS:
+        if corner in models:
+            transfer = models[corner]["transfer"]
+            axis.plot([1e3 * step for _, step in transfer], [code for code, _ in transfer], color=COLORS[corner],
+                      label=f"{corner}, model")
+        if corner in points:
+            axis.plot([x for x, _ in points[corner]], [y for _, y in points[corner]], "o", color=COLORS[corner],
+                      label=f"{corner}, transistors")
+    finish(axis, "column step (mV)", "result (counts)", "Conversion result against the column step, gain 4")
+    return save(plt, figure, folder / "conversion.png", stamp)
 
 
 def noise_order(noise):
@@ -742,8 +806,45 @@ def write(output, images, run, signoff, model=None):
               "trim DAC step on the extracted core alone, with IBCOL into a bench source.", ""]
     table(lines, signoff["core"], limits("signoff/kaycol_core.toml"), CORNERS, drawn)
 
-    # Tabulate the op-amp, the supply rejection and the drift
+    # Tabulate the conversion
     values = summary(signoff["rows"])
+    heading(lines, "Conversion")
+    lines += ["Each column converts OUT with a single-slope converter and digital CDS. The comparator sums OUT and",
+              "a global falling ramp on one gate of its first stage and trips where that gate is back at its",
+              "auto-zero level. The counter counts CCLK (100 MHz) down from the reset ramp's start until the",
+              "comparator trips, then up from the signal ramp's start, so the result is 4 (Vreset - Vsignal) in",
+              f"counts of 1.1 V / 1,024 at OUT, {COUNT_AT_COLUMN_MV * 1e3:.0f} uV at the column in gain 4. The",
+              "comparator's offset and delay, the op-amp's residual offset and Srst's charge injection are in",
+              "both conversions and cancel.", ""]
+    list_table(lines, ["Instant in the row", "Event"], [
+        ["0 to 1.45 us", "pixel reset, Srst closed, auto-zero (AZ) with the ramp at its start level"],
+        ["1.45 us", "AZ opens; the ramp steps 20 counts up so that the first stage clips"],
+        ["1.55 us", "Srst opens"],
+        ["1.6 to 2.24 us", "reset conversion, 64 counts, counting down"],
+        ["2.45 us", "TX pulses for 200 ns"],
+        ["4.0 to 14.24 us", "signal conversion, 1,024 counts, counting up"],
+        ["14.5 us", "next row; the result is held until then and on to the next row's end"],
+    ])
+    lines += ["The table gives the conversion's rows at each corner, the worst value where a row is run at",
+              "several settings. The DNL and INL come from the model over every code, with the comparator's",
+              "delay from block runs at OUT steps of 0, 0.5 and 1.0 V at the corner. The read noise is weighted",
+              "by the interval between the two crossings (2.4 us with no signal, 11.7 us at full scale) and",
+              "counts the comparator and the quantisation of both conversions.", ""]
+    corner_table(lines, "Figure", CONVERSION_ROWS, values)
+    lines += ["The supply rows give the result's change against a column without ripple, from the interpolated",
+              "comparator edges, worst of four ripple phases at zero and full-scale signal, with 10 mV of ripple.", ""]
+    list_table(lines, ["Ripple", "tt (counts)"], [[label, corner_cell(values, name, "tt") or "no value"]
+                                                  for name, label in ADC_SUPPLY_ROWS])
+    dark = [(corner, values.get(("pixel_dark_step", corner))) for corner in CORNERS]
+    lines += ["The bench pixel's dark step (see Bench pixel) in counts of the conversion, at a gain of 4:", ""]
+    list_table(lines, ["Figure"] + CORNERS, [["Dark step (counts)"] + [
+        f"{max(found) / COUNT_AT_COLUMN_MV:.0f}" if found else "no value" for _, found in dark]])
+    if images.get("conversion"):
+        figure_lines(lines, images["conversion"], f"Result against the column step at each corner: the model's transfer "
+                     f"over every code and the transistor conversions of the convert and adc benches. Run of {run}, "
+                     f"{front}, and the co-simulated counter.")
+
+    # Tabulate the op-amp, the supply rejection and the drift
     heading(lines, "Op-amp")
     lines += ["The op-amp's own figures come from the opamp bench on the core alone, into 2 pF: the open-loop",
               "gain and unity-gain frequency at the unity-feedback operating point, and the slew rate of a",
@@ -811,10 +912,12 @@ def write(output, images, run, signoff, model=None):
     figure_lines(lines, images["dac"], f"Trim DAC transfer at tt, ss and ff. Run of {run}, {core}.")
 
     heading(lines, "Row readout")
-    lines += ["The channel bench runs the routed trim logic as the kit's standard cells, on their own supply",
-              "source, through calibration and the row.", ""]
-    figure_lines(lines, images["row"], f"One row after calibration at tt. Run of {run}, {front}, and the routed "
-                 "trim logic on the kit's standard cells.")
+    lines += ["The channel bench runs the routed column logic as the kit's standard cells, on their own supply",
+              "source, through calibration and one row with conversion. Its counter idles in the row, where a",
+              "co-simulated copy converts, and counts a 128-cycle burst after it, whose energy a cycle gives the",
+              "counter's share of the power.", ""]
+    figure_lines(lines, images["row"], f"One row with conversion after calibration at tt. Run of {run}, {front}, "
+                 "and the routed column logic on the kit's standard cells.")
 
     heading(lines, "Read noise by device")
     noise = signoff["noise"]
@@ -948,6 +1051,8 @@ def main(argv=None):
         }
         if models:
             images["model"] = plot_model(models, folder, f"{model_run}, model against {model_core}")
+            images["conversion"] = plot_conversion(models, read_conversions(spec), folder,
+                                                   f"{stamp}, schematic front end")
         if drawn:
             print("datasheet: drawing the core's layout")
             layout_picture(spec, folder / "kaycol_core_layout.png")

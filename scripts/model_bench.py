@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import conv_post  # noqa: E402
 import model_params  # noqa: E402
 
 ROOT = model_params.ROOT
@@ -14,6 +15,9 @@ ROOT = model_params.ROOT
 STEPS = {0: (50, 150, 250), 1: (200, 500, 800)}
 NAMES = {0: "out_{kind}_{step}", 1: "out_{kind}_g1_{step}"}
 MODEL_SOURCES = [ROOT / "model" / "kaycol_model.sv", ROOT / "tb" / "kaycol_model_tb.sv"]
+CONVERSION_SOURCES = [ROOT / "model" / "kaycol_model.sv", ROOT / "tb" / "kaycol_conv_tb.sv"]
+# OUT steps of the comparator's block runs, and their names in the model's parameter file
+COMPARATOR_STEPS = ((0.0, "delay0"), (0.5, "delay05"), (1.0, "delay1"))
 
 
 def transistor_readouts(values, gain=0):
@@ -107,7 +111,7 @@ def run_model(folder, readouts):
                              for gain in sorted(readouts) for vreset, vsignal, _ in readouts[gain]))
     binary = folder / "kaycol_model_tb.vvp"
     print("model: compiling the model bench", flush=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, MODEL_SOURCES)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "kaycol_model_tb", "-o", str(binary), *map(str, MODEL_SOURCES)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise model_params.RunError(f"iverilog failed: {compiled.stderr.strip()[:300]}")
@@ -118,6 +122,67 @@ def run_model(folder, readouts):
     if result.returncode != 0 or "FATAL" in result.stdout.upper():
         raise model_params.RunError(f"the model bench failed: {(result.stdout + result.stderr).strip()[-300:]}")
     return read_model_output(result.stdout)
+
+
+def comparator_runs(folder, header, netlist):
+    """Comparator delay at the ramp's slope against the OUT step, from block runs."""
+    delays = {}
+    for step, name in COMPARATOR_STEPS:
+        values = model_params.run_deck(ROOT / "benches" / "sscomp.sp", folder, f"sscomp_{name}", header, netlist,
+                                       {"ostep": step})
+        delay = model_params.need(values, "delay_signal_ns", f"sscomp at {step} V")
+        if not delay > 0:
+            raise model_params.RunError(f"sscomp at {step} V gave a delay of {delay} ns")
+        delays[name] = delay
+    return delays
+
+
+def read_conversions(text):
+    """Conversion lines of the conversion bench, (step, OUT step, fine result, counter result) each,
+    with its DNL and INL."""
+    rows, figures = [], {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "conversion":
+            if len(words) != 5:
+                raise model_params.RunError(f"conversion bench: cannot read {line!r}")
+            rows.append((float(words[1]), float(words[2]), float(words[3]), int(words[4])))
+        elif words and words[0] in ("adc_dnl", "adc_inl", "codes", "lsb_uv"):
+            if len(words) != 2:
+                raise model_params.RunError(f"conversion bench: cannot read {line!r}")
+            figures[words[0]] = float(words[1])
+    missing = [name for name in ("adc_dnl", "adc_inl", "codes") if name not in figures]
+    if not rows or missing:
+        raise model_params.RunError(f"conversion bench: no {', '.join(missing) or 'conversions'}")
+    return rows, figures
+
+
+def run_conversion(folder, steps, delays):
+    """Convert column steps on the model, and sweep every code for DNL and INL."""
+    folder = Path(folder)
+    (folder / "conv_params.txt").write_text("".join(f"{name} {value:.6f}\n" for name, value in delays.items()))
+    (folder / "conversions.txt").write_text("".join(f"{step:.9e}\n" for step in steps))
+    binary = folder / "kaycol_conv_tb.vvp"
+    print("model: compiling the conversion bench", flush=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "kaycol_conv_tb", "-o", str(binary),
+                               *map(str, CONVERSION_SOURCES)], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise model_params.RunError(f"iverilog failed: {compiled.stderr.strip()[:300]}")
+    print("model: running the conversion bench", flush=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+kaycol_params={folder / 'model_params.txt'}",
+                             f"+kaycol_conv={folder / 'conv_params.txt'}", f"+conversions={folder / 'conversions.txt'}"],
+                            capture_output=True, text=True, cwd=folder)
+    (folder / "conv_tb.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout.upper():
+        raise model_params.RunError(f"the conversion bench failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    return read_conversions(result.stdout)
+
+
+def conversion_agreement(model_rows, transistor):
+    """Largest difference of the fine result, in counts, model against transistors, step by step."""
+    if len(model_rows) != len(transistor) or not transistor:
+        raise model_params.RunError("model and transistor conversions differ in number or are missing")
+    return max(abs(row[2] - fine) for row, (_, fine, _) in zip(model_rows, transistor))
 
 
 def main(argv=None):
@@ -147,6 +212,20 @@ def main(argv=None):
         # Read out on the model
         model_readouts, span = run_model(folder, transistor)
         agree = agreements_mv(model_readouts, transistor)
+
+        # Convert on transistors at two column steps, then on the model with the comparator's delays
+        delays = comparator_runs(folder, header, netlist)
+        model_params.run_deck(ROOT / "benches" / "convert.sp", folder, "convert", header, netlist, {"mode": 1})
+        try:
+            rows = conv_post.read_values(folder / "conv_rows.txt")
+            figures = conv_post.report(rows)
+        except conv_post.Bad as error:
+            raise model_params.RunError(f"convert: {error}") from None
+        if "fine2" not in figures:
+            raise model_params.RunError("convert gave one row, not two")
+        converted = [(figures[f"step{row}_mv"] * 1e-3, figures[f"fine{row}"], rows[f"result{row}"]) for row in (1, 2)]
+        model_rows, conversion = run_conversion(folder, [step for step, _, _ in converted], delays)
+        adc_agree = conversion_agreement(model_rows, converted)
     except model_params.RunError as error:
         print(f"model: {error}")
         return 1
@@ -166,6 +245,14 @@ def main(argv=None):
     print(f"gain = {cds_gain(model_readouts[0][-1]):.5f}")
     print(f"gain1 = {cds_gain(model_readouts[1][-1]):.5f}")
     print(f"inl_pct = {inl_pct(span):.5f}")
+    for name, value in delays.items():
+        print(f"comparator_{name}_ns = {value:.3f}")
+    for (step, fine, result), row in zip(converted, model_rows):
+        print(f"conversion_transistor_{1e3 * step:.0f}mv = {fine:.3f}")
+        print(f"conversion_model_{1e3 * step:.0f}mv = {row[2]:.3f}")
+    print(f"adc_agree_counts = {adc_agree:.4f}")
+    print(f"adc_dnl = {conversion['adc_dnl']:.5f}")
+    print(f"adc_inl = {conversion['adc_inl']:.5f}")
     return 0
 
 

@@ -20,7 +20,11 @@ class RunError(Exception):
 
 
 def deck_body(path):
-    """A deck's lines after its title, with its includes made absolute."""
+    """A deck's lines after its title, with its includes made absolute.
+
+    An included file that names $ROOT (a co-simulation's compiled logic) is copied in with the
+    project's root put in its place, as signoff does for its own decks.
+    """
     path = Path(path)
     lines = path.read_text().splitlines()
     body = []
@@ -30,6 +34,10 @@ def deck_body(path):
             target = words[1].strip("\"'")
             if not os.path.isabs(target):
                 target = str((path.parent / target).resolve())
+            text = Path(target).read_text() if Path(target).is_file() else ""
+            if "$ROOT" in text:
+                body += text.replace("$ROOT", str(ROOT)).splitlines()
+                continue
             line = f".include {target}"
         body.append(line)
     return body

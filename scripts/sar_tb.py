@@ -93,7 +93,8 @@ def compile_bench(folder):
     if missing:
         raise BenchError(f"missing sources: {', '.join(missing)}")
     program = folder / "kaycol_trimlogic_tb.vvp"
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program)]
+    command = ["iverilog", "-g2012", "-s", "kaycol_trimlogic_tb", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o",
+               str(program)]
     for name in CELL_MODELS:
         command += ["-l", str(library / name)]
     command += [str(ROOT / name) for name in SOURCES]

@@ -185,9 +185,11 @@ def test_model_record(tmp_path):
     assert (out, deviation) == pytest.approx((0.7499, -1e-4), abs=1e-9)
     assert record["deviation"][0][1] == pytest.approx(0.0, abs=1e-12)
     assert record["deviation"][-1][1] == pytest.approx(0.0, abs=1e-12)
+    assert record["figures"]["adc_inl"] == pytest.approx(0.02164)
+    assert record["transfer"][0] == (0, pytest.approx(-1e-4)) and len(record["transfer"]) == 4
 
 
-@pytest.mark.parametrize("name", ["command.log", "model_tb.log"])
+@pytest.mark.parametrize("name", ["command.log", "model_tb.log", "conv_transfer.txt"])
 def test_model_missing_file_fails(tmp_path, name):
     folder = copy_case("model", tmp_path)
     (folder / name).unlink()

@@ -195,3 +195,28 @@ def test_read_columns(tmp_path):
     path.write_text("")
     with pytest.raises(RunError):
         model_params.read_columns(path, (1, 3))
+
+
+def test_conversions_read():
+    text = ("conversion 5.0e-02 1.99e-01 185.757 186\nconversion 2.5e-01 9.97e-01 928.994 929\n"
+            "codes 931\nlsb_uv 269.1\nadc_dnl 0.00043\nadc_inl 0.04649\n")
+    rows, figures = model_bench.read_conversions(text)
+    assert rows == [(0.05, 0.199, 185.757, 186), (0.25, 0.997, 928.994, 929)]
+    assert figures["adc_dnl"] == pytest.approx(0.00043) and figures["adc_inl"] == pytest.approx(0.04649)
+
+
+@pytest.mark.parametrize("text", ["conversion 0.05 0.2 185.7\nadc_dnl 0\nadc_inl 0\ncodes 931\n",
+                                  "conversion 0.05 0.2 185.7 186\nadc_inl 0\ncodes 931\n",
+                                  "adc_dnl 0\nadc_inl 0\ncodes 931\n"])
+def test_conversions_short_or_garbled_fail(text):
+    with pytest.raises(model_params.RunError):
+        model_bench.read_conversions(text)
+
+
+def test_conversion_agreement_worst_step_either_order():
+    model = [(0.05, 0.2, 185.8, 186), (0.25, 1.0, 929.1, 929)]
+    transistors = [(0.05, 185.9, 186), (0.25, 929.5, 929)]
+    assert model_bench.conversion_agreement(model, transistors) == pytest.approx(0.4)
+    assert model_bench.conversion_agreement(model[::-1], transistors[::-1]) == pytest.approx(0.4)
+    with pytest.raises(model_params.RunError):
+        model_bench.conversion_agreement(model[:1], transistors)

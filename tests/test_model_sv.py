@@ -13,7 +13,7 @@ LINEAR = CASES / "model_linear_params.txt"
 
 def run_model(tmp_path, params, readouts="1.7 1.45 0\n"):
     binary = tmp_path / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-s", "kaycol_model_tb", "-o", str(binary), *map(str, SOURCES)], check=True)
     steps = tmp_path / "readouts.txt"
     steps.write_text(readouts)
     result = subprocess.run(["vvp", "-n", str(binary), f"+kaycol_params={params}", f"+readouts={steps}"],

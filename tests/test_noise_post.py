@@ -171,3 +171,60 @@ def test_bad_bands_fail(tmp_path, words):
 def test_missing_band_fails(tmp_path):
     write_bands(tmp_path, "amp", [3e-6])
     assert run(tmp_path, "--phase", "amp:1", "--bands", "1e3:1e5:1") == 1
+
+
+def write_comparator_bands(folder, phase, shares_by_band, gains):
+    """Bands of a comparator run: output shares, with inoise_total from each band's own gain."""
+    for band, (shares, gain) in enumerate(zip(shares_by_band, gains)):
+        total = math.sqrt(sum(v * v for v in shares.values()))
+        lines = [f"onoise_total = {total:.6e}", f"inoise_total = {total / gain:.6e}"]
+        lines += [f"onoise_total.{device} = {value:.6e}" for device, value in shares.items()]
+        (folder / f"{phase}.noise.{band}").write_text("\n".join(lines) + "\n")
+
+
+def test_both_samples_double_the_white_noise(tmp_path, capsys):
+    # A band far above 1/T: 2 sin^2 averages 1, 4 sin^2 averages 2
+    write_bands(tmp_path, "amp", [0, 0, 0, 40e-6])
+    assert run(tmp_path, "--phase", "amp:1", "--bands", "1e3:1e7:1", "--cds", "1.55e-6") == 0
+    one = figure(capsys)
+    assert run(tmp_path, "--phase", "amp:1", "--bands", "1e3:1e7:1", "--cds", "1.55e-6", "--both", "amp") == 0
+    assert figure(capsys) == pytest.approx(one * math.sqrt(2), rel=0.02)
+
+
+def test_referred_phase_uses_the_lowest_band_gain(tmp_path, capsys):
+    # Output noise 30 and 40 uV in two bands, gain 10 in the lowest band and 2 above its pole:
+    # the comparator sees 50 uV at its output, 5 uV at its input.
+    write_comparator_bands(tmp_path, "comp", [{"m.xcompn.m1": 30e-6}, {"m.xcompn.m1": 40e-6}], [10.0, 2.0])
+    assert run(tmp_path, "--phase", "comp:1", "--bands", "1e3:1e5:1", "--referred", "comp") == 0
+    assert figure(capsys) == pytest.approx(5.0, abs=0.01)
+
+
+def test_keep_counts_only_the_named_devices(tmp_path, capsys):
+    write_comparator_bands(tmp_path, "comp", [{"m.xcompn.m1": 30e-6, "m.xpix.msf": 40e-6, "rcrl1": 40e-6}], [1.0])
+    assert run(tmp_path, "--phase", "comp:1", "--bands", "1e3:1e4:1", "--keep", "comp:xcompn,rcr") == 0
+    assert figure(capsys) == pytest.approx(50.0, abs=0.01)
+    write_comparator_bands(tmp_path, "comp", [{"m.xpix.msf": 40e-6}], [1.0])
+    assert run(tmp_path, "--phase", "comp:1", "--bands", "1e3:1e4:1", "--keep", "comp:xcompn") == 1
+
+
+def test_quantisation_of_two_conversions(tmp_path, capsys):
+    write_run(tmp_path, "amp", {"m.xa.m1": 1e-12})
+    assert run(tmp_path, "--phase", "amp:1", "--quantised", "1.2e-3:2") == 0
+    assert figure(capsys) == pytest.approx(1.2e3 / math.sqrt(6), rel=1e-3)
+
+
+def test_worst_interval_is_the_figure_in_either_order(tmp_path, capsys):
+    # A band at 1 to 10 kHz: the longer interval keeps more of it
+    write_bands(tmp_path, "amp", [40e-6, 0])
+    assert run(tmp_path, "--phase", "amp:1", "--bands", "1e3:1e5:1", "--cds", "2e-6", "--cds", "20e-6") == 0
+    forward = figure(capsys)
+    assert run(tmp_path, "--phase", "amp:1", "--bands", "1e3:1e5:1", "--cds", "20e-6", "--cds", "2e-6") == 0
+    assert figure(capsys) == pytest.approx(forward)
+    assert run(tmp_path, "--phase", "amp:1", "--bands", "1e3:1e5:1", "--cds", "2e-6") == 0
+    assert figure(capsys) < forward
+
+
+@pytest.mark.parametrize("words", [["--both", "comp"], ["--referred", "comp"], ["--quantised", "0:2"]])
+def test_bad_conversion_options_fail(tmp_path, words):
+    write_run(tmp_path, "amp", {"m.xa.m1": 3e-6})
+    assert run(tmp_path, "--phase", "amp:1", *words) == 1

@@ -22,6 +22,8 @@ T {W=4 L=1: 1.8 uA, Eq. 14 ratio with MR3} 460 -215 0 0 0.2 0.2 {}
 T {W=8 L=0.5 LVT: replica of M16, keeps VBC under 1.4 V} 460 -95 0 0 0.2 0.2 {}
 T {W=2.4 L=0.75: current density of M7, Eq. 14} 460 5 0 0 0.2 0.2 {}
 T {W=4 L=1: two 2 um fingers, about 2 uA into the column load} 800 -215 0 0 0.2 0.2 {}
+T {comparator current} 1040 -280 0 0 0.3 0.3 {}
+T {W=4 L=1: same two fingers as MC1, about 1.8 uA into the comparator's diode} 1160 -215 0 0 0.2 0.2 {}
 N 40 -200 160 -200 {lab=VBP}
 N 40 -200 40 -140 {lab=VBP}
 N 40 -140 0 -140 {lab=VBP}
@@ -48,11 +50,13 @@ N 380 -30 380 -10 {lab=NREP}
 N 340 20 340 -30 {lab=NREP}
 N 340 -30 380 -30 {lab=NREP}
 N 740 -170 740 -120 {lab=IBCOL}
+N 1100 -170 1100 -120 {lab=IBCMP}
 C {iopin.sym} -400 -300 0 1 {name=p0 lab=VDD}
 C {iopin.sym} -400 -280 0 1 {name=p1 lab=VSS}
 C {opin.sym} 0 -140 0 1 {name=p2 lab=VBP}
 C {opin.sym} 380 -140 0 0 {name=p3 lab=VBC}
 C {opin.sym} 740 -120 1 0 {name=p4 lab=IBCOL}
+C {opin.sym} 1100 -120 1 0 {name=p5 lab=IBCMP}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=MS1A L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -220 -200 0 0 {name=l1 lab=VSS}
 C {lab_pin.sym} -180 -230 0 1 {name=l2 lab=VDD}
@@ -104,3 +108,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=MC1 L=1 W=4 nf=2 mult=1 model=
 C {lab_pin.sym} 700 -200 0 0 {name=l35 lab=VBP}
 C {lab_pin.sym} 740 -230 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 740 -200 0 1 {name=l37 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -200 0 0 {name=MC2 L=1 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 -200 0 0 {name=l38 lab=VBP}
+C {lab_pin.sym} 1100 -230 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 1100 -200 0 1 {name=l40 lab=VDD}

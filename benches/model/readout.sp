@@ -34,7 +34,7 @@ vscolb scolb 0 0
 
 * Sampler and core
 xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
-xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
+xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
 
 .control
 set num_threads = 1

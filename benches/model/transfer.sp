@@ -9,7 +9,7 @@ rvcm vcm_src vcm 1k
 vibcol ibcol 0 1.1
 
 * Core with INP at VCM and OUT shifted onto INN
-xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
+xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
 vshift out inn dc 0
 cload out 0 2p
 

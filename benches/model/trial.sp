@@ -23,7 +23,7 @@ vsrst srst 0 0
 * Sampler and core, open loop, with the input source at INP
 vtrial inp vcm dc 0 ac 0
 xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
-xcore vdd 0 inp inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol kaycol_core
+xcore vdd 0 inp inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
 
 .control
 set num_threads = 1

@@ -8,7 +8,11 @@ resistor is a triode transistor biased from a replica, so that its conductance t
 stage's transconductance over process, supply and temperature. A 6-bit current DAC in the
 first-stage load trims the op-amp's offset. At power-up a successive-approximation search in
 SystemVerilog sets the DAC code while the op-amp runs open loop with its inputs shorted and a
-StrongARM latch reads the sign of its output.
+StrongARM latch reads the sign of its output. Each column also converts its CDS output with a
+single-slope converter and digital CDS: a comparator sums OUT and a global falling ramp on one
+gate of its first stage, and a counter in the column logic counts the 100 MHz conversion clock
+down through the reset conversion and up through the signal conversion, so that the comparator's
+offset and delay, the op-amp's residual offset and Srst's charge injection cancel.
 
 ```
  VDDPIX 3.3 V                                          VDD 1.8 V
@@ -19,11 +23,17 @@ StrongARM latch reads the sign of its output.
                                     [kaycol_colload]  Srst, Scal       |
                                           ^ IBCOL          OUT <-------+--[kaycol_core]--OUT--+-- 2 pF
                                           +-------------------------------| op-amp, nulling  |  |
-                                                                          | bias, trim DAC   |  |
+                                                          IBCMP <---------| bias, trim DAC   |  |
               S1..S7 B0..B2 CAL ------------------------------------------|                  |  |
-                       ^                                                                         |
-             [kaycol_trimlogic] <--Q-- [kaycol_latch] <------------------------------------------+
-               SystemVerilog           ^ VREF = VDD/2, CLK 2 kHz in calibration, 10 MHz in rows
+                       ^                    |                                                    |
+                       |                    v                                                    |
+                       |              [kaycol_sscomp]<--- RAMP (global, falling) -----------------+
+                       |               AZ   | CMP             summing gate: OUT and RAMP        |
+   [kaycol_collogic]   |                    v                                                    |
+     kaycol_trimlogic -+           kaycol_count --DATA[10:0]    CCLK 100 MHz, RUN, UP             |
+     ^ Q                                                                                         |
+     +------------------ [kaycol_latch] <--------------------------------------------------------+
+                           ^ VREF = VDD/2, CLK 2 kHz in calibration, 10 MHz in rows
 ```
 
 ## Results
@@ -173,6 +183,15 @@ that run was not repeated on 5e0b16b.
 
 ## Using the channel
 
+The channel gives its result two ways. OUT is the analog CDS output, valid 1.5 us after TX and
+held for the rest of the row. DATA[10:0] is the converted result, a signed count of 1.1 V / 1,024
+at OUT, held from the end of a row's signal conversion to the end of the next one.
+
+| Output | Row | Result | Valid |
+|---|---|---|---|
+| OUT, analog | TX at 1.6 us | VCM + 4 (Vreset - Vsignal), or + 1 (...) at a gain of 1 | 1.5 us after TX, for the rest of the row |
+| DATA[10:0], conversion | TX at 2.45 us, about 14.5 us | 4 (Vreset - Vsignal) / 1.074 mV, signed 11 bits | after the signal conversion, until the next one ends |
+
 | Mode | GAIN | Scol | Srst | Scal (CAL) | Op-amp | Latch clock |
 |---|---|---|---|---|---|---|
 | Power-up | either | open | closed | open | unity feedback | idle |
@@ -225,6 +244,48 @@ after TX, where OUT has stopped, and hold the settling time against that value.
 
 Every pixel-driven bench prints the photodiode's lowest voltage and the column step, and fails when
 the photodiode goes below 0 V or the step falls more than 5% short of its nominal size.
+
+## Conversion
+
+A row with conversion keeps the analog row's start and moves TX after the reset conversion. The
+ramp (RAMP) is global and falls at 1.074 mV for each 10 ns count. Before each ramp it steps 20
+counts up, so that the comparator's first stage clips and both conversions start alike. CCLK runs
+at 100 MHz only inside the two windows, with its rising edges 5 ns after each 10 ns boundary, and
+RUN and UP change on those boundaries. CLK keeps strobing the latch at 10 MHz through the whole
+row, and the ramps start 24 strobe periods apart, so the latch's kickback falls on the same counts
+in both conversions.
+
+| Instant in the row | Event |
+|---|---|
+| 0 to 1.45 us | pixel reset, Srst closed, AZ high with RAMP at its start level (1.25 V on the benches) |
+| 1.45 us | AZ falls; RAMP steps 20 counts up 10 ns later |
+| 1.55 us | Srst opens |
+| 1.6 to 2.24 us | reset conversion: RUN high, UP low, the ramp falls 64 counts, the counter counts down |
+| 2.45 us | TX pulses for 200 ns |
+| 3.0 us | UP rises |
+| 4.0 to 14.24 us | signal conversion: RUN high, the ramp falls 1,024 counts, the counter counts up |
+| 14.3 us | RAMP returns to its start level; DATA holds the result |
+
+| Port | Block | Use |
+|---|---|---|
+| RAMP | kaycol_sscomp | global falling ramp, through the array's line (2 kOhm, 2 pF on the benches) |
+| AZ | kaycol_sscomp | auto-zero, high with Srst closed and the ramp at its start level |
+| CMP | kaycol_sscomp to the column logic | high once the ramp has passed OUT's level |
+| CCLK | column logic | 100 MHz conversion clock, only inside the windows |
+| RUN, UP | column logic | conversion window and count direction |
+| DATA[10:0] | column logic | result, signed, saturating at -1,024 and 1,023 |
+
+The comparator's summing gate moves by k (OUT - OUTaz) + k (RAMP - RAMPaz), with k about 0.46, so
+the comparator trips with that gate back at its auto-zero level whatever the signal, and its delay
+(about 90 to 135 ns) is the same in both conversions to a small part of a count. The counter
+counts the CCLK edges before the first edge that sees CMP high through its two-flop synchroniser,
+plus one, in each window. Its clock is gated by RUN and one more cycle, which loads DATA once a
+row.
+
+In co-simulation the column logic's CCLK is made inside the Verilog wrapper from an enable window,
+because every analog clock edge forces short time steps on the whole netlist. The routed gates are
+run at tt by the channel bench's post script: a search, an idle row and a 128-cycle CCLK burst,
+whose energy a cycle is scaled to the row's 1,088 cycles.
 
 ## Column load
 
