@@ -249,3 +249,10 @@ Conversion
   closed auto-zero again 14.5 us into its run, in the middle of its hold at one count below the
   trip, and read a wrong decision at ss. Each deck now places its second row, far away when it
   has only one.
+- adc_zero reads 6 counts at ff (0 at tt and ss). With TX held low, RSTB's rising edge couples
+  the bench pixel's FD 0.16 V above VDDPIX, and at 85 C FD then discharges through the reset
+  PMOS's drain junction at 0.87 mV/us, 2.1 mV between the two crossings, which the conversion
+  reads as a column step. The converter alone, with the column from a source, reads 0.02 counts
+  at ff. A row that pulses TX pulls FD back below VDDPIX, but that row carries the bench pixel's
+  dark step. The row stays open in `signoff/pending`; a pixel whose reset level stays below
+  VDDPIX (a lower RSTB swing or a smaller reset device) is the fix still to be tried.
