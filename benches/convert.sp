@@ -64,6 +64,9 @@ while row <= rows
   let tsig$&row = start + 4.0u
   let tres = start + 1.6u
   let tsig = start + 4.0u
+  * An edge not found keeps 0, which the post script reads as no edge in its window
+  let edge_reset$&row = 0
+  let edge_signal$&row = 0
   meas tran edge_reset$&row when v(cmp) = $&vhalf rise = 1 from = $&tres
   meas tran edge_signal$&row when v(cmp) = $&vhalf rise = 1 from = $&tsig
   if rows < 2

@@ -14,7 +14,8 @@ review by reading and hand calculation of the plan for the column's settling and
 conversion rows added H1 to H5. Each case below is kept with the test or run that now covers it,
 or with the work that will cover it. The figures of D1 to G10 are from the sign-off runs on commit
 af0511d, and those of E1 to H5 from the sign-off runs on commit 5e0b16b, unless a case names
-another run.
+another run. The conversion's figures in G1, G2, G5 to G8, G10, E3, E4 and H2 to H4 are from the
+sign-off runs on commit 8222fcc.
 
 .. list-table::
    :header-rows: 1
@@ -239,13 +240,17 @@ another run.
        conversion cannot fit, and a conversion placed after the CDS settling reads near 0.
      - serious
      - The conversion row is stated by its instants, with TX at 2.45 us.
-     - open: the conversion's adc_zero, adc_gain and adc_read_noise rows, with the comparator.
+     - adc_gain at every corner (0.9977 to 0.9991); adc_zero at every corner (0, 0 and 6 counts,
+       the last missed at ff by the bench pixel's reset level and open in the pending list);
+       adc_read_noise at every corner (272, 233 and 322 uV).
    * - G2
      - With OUT and the ramp on separate gates, both trip about 1 V above their auto-zero level
        at full signal, and gain and delay move with the signal.
      - serious
      - A summing input: OUT and the ramp reach one gate through equal coupling capacitors.
-     - open: the comparator's block row with OUT stepped by 0 and 1.0 V, and comp_delay_skew.
+     - comp_decision (sscomp_decision bench, the ramp stopped 1 count either side of the trip
+       after OUT steps of 0 and 1.0 V): no wrong decision at any corner; comp_delay_skew at zero
+       and full signal at every corner, 0.089 counts at worst.
    * - G3
      - The 0.8 V step of a gain of 1 needs about 6.2 fC, which forward-biases the 1 um2 bench
        photodiode at ss.
@@ -266,25 +271,27 @@ another run.
        20 to 40 minutes a run.
      - serious
      - Gates with CCLK run at tt only; the other corners co-simulate the column logic.
-     - open: the conversion's channel bench and the CI time.
+     - The channel bench co-simulates the column logic at every corner, and its post script
+       runs the routed gates at tt in a deck of their own; the CI time is in the README.
    * - G6
      - Each sample's zero-signal result is an integer set by where its crossings fall, so a
        sigma over 20 samples says nothing of the comparators.
      - serious
      - adc_fpn comes from the interpolated CMP edge times.
-     - open: adc_fpn and a test of the edge measurement in both orders.
+     - adc_fpn over 20 samples at ss and ff: sigma 0.076 and 0.008 counts; unit tests of the
+       conversion script with the two edges 0.1 ns either side of a CCLK edge in both orders.
    * - G7
      - The reset conversion trips from the balanced auto-zero state and a large signal from the
        clipped state, so their delays differ by several counts.
      - minor
-     - The ramp steps 15 to 20 counts away from its start before each ramp.
-     - open: comp_delay_skew at zero and full-scale signal.
+     - The ramp steps 20 counts above its start before each ramp.
+     - comp_delay_skew at zero and full signal at every corner: 0.003 to 0.089 counts.
    * - G8
      - Halving the ramp's coupling capacitor moves the ADC gain by under 1%, so that planted
        fault would not be caught.
      - minor
      - The planted fault wires OUT's coupling capacitor to the reference gate.
-     - open: the fault's run, with the comparator.
+     - the fault comp_reference_gate fails adc_gain.
    * - G9
      - The loop offset is taken with Srst closed, where Cf is shorted in either setting, so a
        gain-1 offset row would repeat offset_trimmed.
@@ -295,7 +302,8 @@ another run.
      - A model with one comparator delay spaces its codes evenly, so its DNL and INL cannot fail.
      - minor
      - The model takes the comparator's delay against the OUT step from block runs.
-     - open: the model's conversion mode and its bench.
+     - model bench at every corner: adc_dnl 0.0004 and adc_inl 0.037 counts at worst, the model's
+       result within 0.11 counts of the transistors' at two steps.
    * - E1
      - The settle bench takes its final value 4.4 us after TX, inside a slow tail: a column step
        kicks the sinks' gates behind their 13 us filter. Held to 26 us after TX, the column
@@ -324,7 +332,9 @@ another run.
      - adc_zero will hold TX low. The datasheet gives the bench pixel's dark step as the pixel's
        figure.
      - memory bench at every corner, printed, read 20 us after TX: 4.9, 4.0 and 15.3 mV at tt,
-       ss and ff. open: adc_zero, with the conversion.
+       ss and ff (18, 15 and 57 counts). adc_zero with TX held low: 0, 0 and 6 counts; the ff
+       figure is the bench pixel's reset level, 0.16 V above VDDPIX after RSTB's release, which
+       discharges at 85 C, and stays open.
    * - E4
      - The datasheet's supply table is the amplify-phase transfer to OUT and leaves out what CDS
        removes.
@@ -332,7 +342,8 @@ another run.
      - The psrr bench also prints that transfer weighted by 2 sin(pi f 1.55 us), and the
        datasheet gives both.
      - psrr bench at every corner: VDD to the CDS result -49.9 dB at 10 kHz at tt, VDDPIX
-       -22.1 dB. open: adc_supply, with the conversion.
+       -22.1 dB. adc_supply at tt: 0.18 and 0.28 counts for VDD, 4.9 and 8.4 counts for VDDPIX
+       (10 kHz and 1 MHz, 10 mV).
    * - H1
      - Nothing held the column load's compliance, and the gain-1 table gave an early 0.5 V for
        the lowest column level, so a cascode could leave the sinks in triode unseen.
@@ -345,18 +356,22 @@ another run.
      - One gate-level channel run through 1,088 CCLK cycles may take 20 to 40 minutes.
      - serious
      - Time the run at tt first, and split the power row above 10 minutes.
-     - open: the conversion's channel bench.
+     - The whole row as gates did not finish in 30 or in 46 minutes; the channel's post script
+       adds the logic in a row and the counter's energy a cycle from a 128-cycle gate-level
+       burst; `make power-gates` keeps the whole row (doc/long_runs.rst).
    * - H3
      - A supply row read from the whole-count result cannot show an error below one count.
      - minor
      - adc_supply uses the interpolated CMP edges, worst of four phases.
-     - open: adc_supply.
+     - adcsupply bench at tt, five columns on one ramp, four with ripple at quarter phases, at
+       zero and full signal.
    * - H4
      - With CLK derived from CCLK the latch idles between conversions; free-running, ramps 2.35 us
        apart put the kickback 5 counts apart.
      - minor
      - CLK runs through the whole row, and the ramps start 24 strobe periods apart.
-     - open: the conversion's channel bench and comp_delay_skew.
+     - every conversion bench strobes the latch at 10 MHz from the row's start; comp_delay_skew
+       0.089 counts at worst.
    * - H5
      - A check that OUT has stopped, read on the raw waveform, fails a healthy column on the
        latch's 0.1 mV kickback.

@@ -89,3 +89,19 @@ specification's offset rows at both corners.
 The trim range at ss (15.96 mV on the nominal core) is 6.8 times the sigma of the offset before
 trim, and the worst sample keeps 8.7 mV of it unused. The largest trimmed offset, 0.47 mV at ff,
 leaves 0.53 mV of the 1 mV limit.
+
+Channel row with the column logic as gates
+------------------------------------------
+
+`make power-gates` runs one channel row at tt, after calibration, with the routed column logic as
+the kit's standard cells through both conversions, CCLK at 100 MHz in the two windows:
+
+    signoff sim signoff/kaycol.toml channel_gates --corner tt --out build/power_gates
+
+It was run twice on the design of commit 8222fcc, on 8 cores shared with other runs. The first
+run, with the same row in the channel bench, stopped at the bench's 30-minute limit. The second,
+through `benches/channel_gates.sp` with a 120-minute limit, ended without a result after 46.5
+minutes, when ngspice was killed (exit code -9). Neither gave a figure. One row with 1,088 CCLK
+cycles on 310 cells is therefore beyond a CI run, and the power row uses the split of the
+channel bench's post script: the logic in a row and the counter's energy a cycle from a 128-cycle
+burst, both as gates, added to the channel's co-simulated row.

@@ -33,20 +33,28 @@ def gain(results, steps):
 
 
 def report(values):
-    """Figures of one run: the zero of a one-row run, or the gain of a two-row run."""
+    """Figures of one run: the zero of a one-row run, or the gain of a two-row run.
+
+    The gain comes from the counter's results. The edges' gain is printed beside it when every
+    edge was found; a one-row run without both edges fails.
+    """
     rows = 2 if any(name.endswith("2") and name[:-1] in ROW_FIELDS for name in values) else 1
-    fine = [fine_result(values, row) for row in range(1, rows + 1)]
     figures = {}
     if rows == 1:
-        figures["fine_zero"] = fine[0]
+        figures["fine_zero"] = fine_result(values, 1)
         return figures
     for name in ("result1", "result2", "step1", "step2"):
         if name not in values:
             raise Bad(f"a two-row run has no {name}")
     steps = (values["step1"], values["step2"])
-    figures["fine1"], figures["fine2"] = fine
     figures["step1_mv"], figures["step2_mv"] = 1e3 * steps[0], 1e3 * steps[1]
     figures["adc_gain"] = gain((values["result1"], values["result2"]), steps)
+    try:
+        fine = [fine_result(values, row) for row in (1, 2)]
+    except Bad as error:
+        print(f"conv_post: {error}; the gain is the counter's alone", file=sys.stderr)
+        return figures
+    figures["fine1"], figures["fine2"] = fine
     figures["adc_gain_fine"] = gain(fine, steps)
     return figures
 

@@ -353,9 +353,11 @@ def noise_shares(folder):
     arguments = post_arguments(folder / "post.log.cmd")
     kelvin = read_temperature(folder / "run.sp") + noise_post.KELVIN
     try:
-        volts, shares = noise_post.estimate(folder, arguments.phase, arguments.replace,
-                                            [device.lower() for device in arguments.drop], arguments.sampled, kelvin,
-                                            arguments.bands, arguments.cds)
+        # Take the worst interval, as the post does
+        volts, shares = max((noise_post.estimate(folder, arguments.phase, arguments.replace,
+                                                 [device.lower() for device in arguments.drop], arguments.sampled,
+                                                 kelvin, arguments.bands, interval)
+                             for interval in (arguments.cds or [None])), key=lambda result: result[0])
     except noise_post.Bad as error:
         raise Bad(f"{folder}: {error}") from None
     printed = read_prints(folder / "post.log", [arguments.figure])[arguments.figure]

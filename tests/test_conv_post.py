@@ -78,3 +78,19 @@ def test_bad_input_fails(tmp_path, damage, capsys):
 def test_missing_file_fails(tmp_path, capsys):
     assert conv_post.main(["--dir", str(tmp_path)]) == 1
     assert "conv_rows.txt is missing" in capsys.readouterr().err
+
+
+def test_gain_from_the_counter_when_an_edge_is_missing():
+    # A comparator that is already high at the signal ramp's start leaves its edge at 0
+    values = {**one_row(200.0, 2062.0), "tres2": 16.1e-6, "tsig2": 18.5e-6, "edge_reset2": 16.3e-6,
+              "edge_signal2": 0.0, "result1": 1, "result2": 1, "step1": 0.05, "step2": 0.25}
+    figures = conv_post.report(values)
+    assert figures["adc_gain"] == pytest.approx(0.0)
+    assert "adc_gain_fine" not in figures
+
+
+def test_zero_without_an_edge_fails():
+    values = one_row(300.0, 300.0)
+    values["edge_signal1"] = 0.0
+    with pytest.raises(conv_post.Bad):
+        conv_post.report(values)

@@ -38,114 +38,150 @@ offset and delay, the op-amp's residual offset and Srst's charge injection cance
 
 ## Results
 
-Every figure below comes from the runs of `signoff run` on commit 5e0b16b (2026-12-26), made by
-`bash .ci/run` on a clean clone in 36.6 minutes on 8 cores. `signoff/kaycol.toml` and
-`signoff/kaycol_core.toml` end in `SIGNOFF PASS`, and all five planted faults (six entries) are
-caught. `signoff/kaycol_crossings.toml` ends in `SIGNOFF OPEN`: two rows are missed at one
-crossing, as described below, and stand in `signoff/pending`. Every row simulates the core
-(op-amp, bias and trim DAC) extracted from its layout, capacitance only, with the schematic pixel,
-column load, sampler and latch around it. The schematics carry junction areas and estimated wire
-loads. The channel bench runs the routed trim logic as the kit's standard cells with its routed
-wire capacitance. Offsets come from 20 fixed-seed mismatch samples at ss and ff, given as least to
+Every figure below comes from the runs of `signoff run` on commit 8222fcc (2026-12-26), made by
+`make signoff` in the working copy on 8 cores, with the three configurations side by side, in 46
+minutes (`signoff/kaycol.toml`), 17 minutes (`signoff/kaycol_crossings.toml`) and 2 minutes
+(`signoff/kaycol_core.toml`). In that run the channel bench's gate-level deck at tt ran past the
+bench's 30-minute limit, so the whole-channel gain at tt, the power and the logic's power come from
+the channel bench at tt run again on commit fc85471, whose only change is that deck's solver (KLU,
+2.4 times faster). Two fault entries were not judged in that run, and were mended after it: the
+conversion bench now gives adc_gain from the counter when the comparator gives no edge, and the
+counter fault's entry on adc_zero stands in `signoff/pending` while adc_zero is open. The clean-clone
+run of `bash .ci/run` on the commit that carries this README is the record of the sign-off, and
+`signoff/kaycol_core.toml` ends in `SIGNOFF PASS` there. `signoff/kaycol.toml` and
+`signoff/kaycol_crossings.toml` end in `SIGNOFF OPEN`: one conversion row is missed at ff, and two
+rows at one crossing, as described below, and they stand in `signoff/pending`. Seven planted
+faults are run as ten entries, and each entry catches its fault except the counter fault's entry
+on adc_zero, which stands in the pending list while adc_zero is open (its entry on the counter
+bench catches it). Every row
+simulates the core (op-amp, bias and trim DAC) extracted from its layout, capacitance only, with
+the schematic pixel, column load, sampler, latch and comparator around it. The schematics carry
+junction areas and estimated wire loads. The channel bench co-simulates the column logic, and at
+tt its post script runs the routed column logic as the kit's standard cells with their routed wire
+capacitance. Offsets come from 20 fixed-seed mismatch samples at ss and ff, given as least to
 greatest. `doc/datasheet.rst` has the same runs in full, with their curves.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Whole-channel CDS gain, with calibration | 3.96 to 4.04 | 3.991 | 3.991 | 3.991 |
-| Channel power, latch at 10 MHz, trim logic included (uW) | at most 470 | 159.8 | | |
-| Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 0.926 | 1.051 | 0.838 |
-| Phase margin, gain-4 loop, 2 pF (deg) | at least 55 | 106.6 | 112.6 | 104.6 |
-| Phase margin, unity-feedback reset phase, 2 pF (deg) | at least 45 | 67.1 | 75.8 | 60.8 |
+| Channel power, latch at 10 MHz, converter and column logic included (uW) | at most 470 | 284.8 | | |
+| Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 0.925 | 1.051 | 0.837 |
+| Phase margin, gain-4 loop, 2 pF and the comparator (deg) | at least 55 | 106.1 | 112.1 | 104.1 |
+| Phase margin, unity-feedback reset phase, 2 pF and the comparator (deg) | at least 45 | 66.5 | 74.9 | 60.2 |
 | Closed-loop gain | 3.96 to 4.04 | 3.992 | 3.993 | 3.991 |
-| Read noise at the column, estimate from .noise plus kT/C (uV rms) | at most 400 | 301 | 263 | 339 |
-| Op-amp offset in the loop after trim (mV) | at most 1 | | 0.018 to 0.283 | 0.033 to 0.351 |
-| Trim range less the offset before trim (mV) | at least 0 | | 10.38 to 17.45 | 16.99 to 24.05 |
-| Offset before trim, printed (mV) | | | 0.02 to 6.74 | 0.06 to 6.86 |
+| Read noise at the column, estimate from .noise plus kT/C (uV rms) | at most 400 | 299 | 260 | 336 |
+| Op-amp offset in the loop after trim (mV) | at most 1 | | 0.021 to 0.277 | 0.031 to 0.447 |
+| Trim range less the offset before trim (mV) | at least 0 | | 10.37 to 16.40 | 17.26 to 23.26 |
+| Offset before trim, printed (mV) | | | 0.06 to 4.55 | 0.01 to 4.62 |
 | Trim DAC range, each polarity (mV) | at least 12 | 19.93 | 15.96 | 22.73 |
 | Largest trim DAC step (mV) | at most 1 | 0.646 | 0.519 | 0.735 |
 | Bias within 2% after a 10 us supply ramp (us) | at most 5 | 0 | 0 | 0 |
 | Model against transistors, settled OUT, both gains (mV) | at most 2 | 0.079 | 0.017 | 0.071 |
-| Model INL over a 0.8 V span (%, stretch) | at most 0.05 | 0.0035 | 0.0021 | 0.0054 |
-| Gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00031 | 0.00032 |
+| Model INL over a 0.8 V span (%, stretch) | at most 0.05 | 0.0035 | 0.0021 | 0.0053 |
+| Gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00031 | 0.00031 |
 | Trim logic bench failures, and unknown outputs after reset | 0 | 0 and 0 | | |
-| Trim logic setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 21.65 and 0.20 | | |
-| Trim logic routing violations | 0 | 0 | | |
+| Column logic setup and hold slack, both clocks, slow and fast, 5% derate (ns) | at least 0 | 1.05 and 0.19 | | |
+| Column logic routing violations | 0 | 0 | | |
+| Conversion gain, 0.05 and 0.25 V column steps, against Cs/Cf over the count size | 0.99 to 1.01 | 0.9991 | 0.9977 | 0.9977 |
+| Conversion result with TX held low (counts) | -2 to 2 | 0 | 0 | 6, missed |
+| Fixed-pattern sigma of the edge difference, no step, 20 samples (counts) | at most 0.3 | | 0.076 | 0.008 |
+| Comparator delay skew, signal against reset conversion, zero and full signal (counts) | at most 1 | 0.073 | 0.089 | 0.019 |
+| Conversion read noise at the column, estimate (uV rms) | at most 400 | 272 | 233 | 322 |
+| Conversion DNL and INL over every code, model (counts) | at most 0.5 and 1 | 0.0002 and 0.022 | 0.0001 and 0.009 | 0.0004 and 0.037 |
+| Wrong comparator decisions 1 count either side, OUT stepped by 0 and 1.0 V | 0 | 0 | 0 | 0 |
+| Counter bench failures, and unknown outputs after reset | 0 | 0 and 0 | | |
+| Column logic power through a row, clock gated (uW) | at most 5 | 0.135 | | |
 | Model CDS gain at the 0.25 V step | 3.96 to 4.04 | 3.993 | 3.993 | 3.991 |
-| Trim logic power through a row, clock gated (uW) | at most 5 | 0.142 | | |
 | Trim DAC range, at least 5 sigma of the offset (mV) | at least 15 | 19.93 | 15.96 | 22.73 |
 | Decision error of a 250 us calibration trial (uV) | at most 50 | 6.7 | 15.8 | 1.6 |
 | Gain-1 closed-loop gain, 0.64 V column step | 0.99 to 1.01 | 0.9994 | 0.9995 | 0.9993 |
 | Gain-1 whole-channel CDS gain, 0.8 V pixel step, with calibration | 0.99 to 1.01 | 0.9994 | 0.9994 | 0.9994 |
-| Gain-1 settling to 1 mV after a 0.8 V pixel step (us) | at most 1.5 | 0.833 | 1.015 | 0.706 |
+| Gain-1 settling to 1 mV after a 0.8 V pixel step (us) | at most 1.5 | 0.833 | 1.014 | 0.706 |
 | Change of OUT from 2 to 12 us after TX, gain 4 and gain 1 (mV) | at most 0.25 | 0.046 and 0.010 | 0.039 and 0.009 | 0.135 and 0.030 |
-| Gain-1 phase margin, 2 pF, OUT at VCM to VCM + 0.8 V (deg) | at least 55 | 92.3 | 94.2 | 86.2 |
+| Gain-1 phase margin, 2 pF, OUT at VCM to VCM + 0.8 V (deg) | at least 55 | 91.8 | 94.1 | 85.6 |
 | Gain-1 first row after a change from gain 4 | 0.99 to 1.01 | 0.9993 | | |
-| Gain-1 read noise, estimate (uV rms, stretch) | at most 400 | 434, missed | 368 | 489, missed |
+| Gain-1 read noise, estimate (uV rms, stretch) | at most 400 | 429, missed | 363 | 485, missed |
 | Gain-1 gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00023 | 0.00024 |
 | Dark row's CDS step after another pixel's 0.25 V row, less after a dark row (mV) | at most 0.25 | 0.005 | 0.007 | 0.004 |
 | Column load alone: lowest column level with the current within 2% (V) | at most 0.65 | 0.331 | 0.300 | 0.416 |
-| Model CDS gain at a gain of 1, 0.8 V step | 0.99 to 1.01 | 0.9994 | 0.9995 | 0.9994 |
+| Model CDS gain at a gain of 1, 0.8 V step | 0.99 to 1.01 | 0.9994 | 0.9995 | 0.9993 |
 | Op-amp DC gain into 2 pF (dB) | at least 70 | 75.6 | 78.0 | 73.2 |
-| Op-amp unity-gain frequency into 2 pF (MHz) | at least 25 | 34.5 | 31.6 | 40.7 |
+| Op-amp unity-gain frequency into 2 pF (MHz) | at least 25 | 34.5 | 31.7 | 40.7 |
 | Op-amp slew rate, slower edge of a 0.8 V step (V/us) | at least 7 | 14.1 | 9.6 | 20.2 |
-| Trimmed offset at -40 and 85 C, code found at 27 C (mV, stretch) | at most 1 | 0.19 to 1.06, 2 of 20 missed | | |
+| Trimmed offset at -40 and 85 C, code found at 27 C (mV, stretch) | at most 1 | 0.08 to 1.02, 1 of 20 missed | | |
 
-The rows from the model's CDS gain at the 0.25 V step down are the project's own. The logic rows
-are judged once: the bench runs in Icarus around the model with its tt parameters, and the flow times
-its own slow and fast corners. A bias time of 0 means that the bias current is already within 2%
-of its final value when the ramp ends. The trim logic draws 0.142 uW of the 159.8 uW, because its
-clock is gated off outside a search. A compliance of 0.300 V means that the column current stays
-within 2% down to the sweep's end at 0.3 V.
+The rows from the model's CDS gain at the 0.25 V step down, and the conversion rows, are the
+project's own. The logic rows are judged once: the benches run in Icarus around the model with its
+tt parameters, and the flow times its own slow and fast corners. The column logic's slack is the
+worst of its two clocks; the conversion clock (10 ns) sets it, where the trim logic's 100 ns clock
+leaves 20.87 ns. A bias time of 0 means that the bias current is already within 2% of its final
+value when the ramp ends. A compliance of 0.300 V means that the column current stays within 2%
+down to the sweep's end at 0.3 V.
 
-The settle bench holds the row until 22 us after TX and takes the final value over the last strobe
-period. It fails when OUT, averaged over each 100 ns strobe period, moves by more than 0.1 mV over
-the last 2 us, and it measures the settling time against that final value. The channel, change,
-memory and model readout benches take OUT 20 us after TX, where OUT has stopped. Before this
-revision the settle bench took its final value 4.4 us after TX, while a 13 us tail of the column
-load was still under way. In the review's runs of that column with the row held to 26 us after TX,
-it settles in 4.4 to 10.0 us at a gain of 4.
+The power row adds three parts. The channel deck gives the analog channel over one row with
+conversion, comparator included: 167.9 uW. The post script's gate-level deck gives the
+column logic in a row with the latch strobed at 10 MHz and the clocks gated, 0.135 uW, and the
+counter's energy a CCLK cycle from a 128-cycle burst, 1,555 fJ, which over the row's 1,088 cycles
+of 14.5 us is 116.7 uW. The comparator draws about 8 uW of the analog part (its block run at
+tt, 1.84 uA into IBCMP). A whole row with the counter as gates through both conversions did not
+finish in a bench run: `make power-gates` was stopped after 30 and after 46 minutes, so the power
+row uses the split, as `doc/long_runs.rst` records.
 
-Two stretch rows are missed and printed. The read noise at a gain of 1 is 434 and 489 uV at tt and
-ff, against 400 uV. The first stage's load devices dominate it at a noise gain of 2, and the core
-is unchanged by the second gain setting. At the 0.8 V step that gain 1 is for, the photon shot
-noise is about 4 mV at the column. A trim code found at 27 C leaves 1.06 and 1.01 mV at -40 C in
-two of the 20 drift samples, which sets the recalibration rule under "Using the channel".
+The supply rows of the conversion are printed at tt, as the change of the result against a column
+without ripple, from the interpolated comparator edges, worst of four phases at zero and full
+signal, with 10 mV of ripple: 0.18 counts (VDD, 10 kHz), 0.28 (VDD, 1 MHz), 4.9 (VDDPIX, 10 kHz)
+and 8.4 (VDDPIX, 1 MHz). VDDPIX reaches the floating diffusion through its capacitance, and the
+conversion's longer interval between its crossings (2.4 us with no signal, 11.7 us at full scale)
+keeps more of it than the analog row's 1.55 us.
+
+The conversion's zero is missed at ff. With TX held low, RSTB's release leaves the bench pixel's
+floating diffusion 0.16 V above VDDPIX, and at 85 C it discharges through the reset PMOS's drain
+junction at 0.87 mV/us, 2.1 mV between the crossings, which the converter reads as 6 counts. The
+converter alone, with the column from a source, reads 0.02 counts at ff (the fixed-pattern bench's
+mean). The row stands in `signoff/pending` with its cause.
+
+Two stretch rows are missed and printed. The read noise at a gain of 1 is 429 and 485 uV at tt and
+ff, against 400 uV. The first stage's load devices dominate it at a noise gain of 2. At the 0.8 V
+step that gain 1 is for, the photon shot noise is about 4 mV at the column. A trim code found at
+27 C leaves 1.02 mV at -40 C in one of the 20 drift samples, which sets the recalibration rule
+under "Using the channel".
 
 ### Margins against the last sign-off
 
 The table gives each signed-off row's worst figure at the three corners and the five crossings,
-on commit af0511d (the last sign-off, with the settle bench's final value 4.4 us after TX) and on
-5e0b16b. The settling row is given at the three corners and, apart, at the crossings.
+on commit 5e0b16b (the last sign-off) and on 8222fcc. The settling row is given at the three corners
+and, apart, at the crossings. The mismatch samples draw the comparator's devices too, so the
+offsets of 8222fcc come from another draw than those of 5e0b16b.
 
-| Row | Limit | Worst on af0511d | Worst on 5e0b16b | Margin on 5e0b16b |
+| Row | Limit | Worst on 5e0b16b | Worst on 8222fcc | Margin on 8222fcc |
 |---|---|---|---|---|
 | Whole-channel CDS gain | 3.96 to 4.04 | 3.989 | 3.989 | 0.029 |
-| Channel power (uW) | at most 470 | 160.3 | 159.8 | 310.2 |
-| Settling, three corners (us) | at most 1.5 | 1.067 | 1.051 | 0.449 |
-| Settling, crossings (us) | at most 1.5 | 1.206 | 1.803, missed | -0.303 |
-| Phase margin, gain-4 loop (deg) | at least 55 | 102.9 | 102.9 | 47.9 |
-| Phase margin, reset phase (deg) | at least 45 | 54.1 | 54.1 | 9.1 |
+| Channel power (uW) | at most 470 | 159.8 | 284.8 | 185.2 |
+| Settling, three corners (us) | at most 1.5 | 1.051 | 1.051 | 0.449 |
+| Settling, crossings (us) | at most 1.5 | 1.803, missed | 1.705, missed | -0.205 |
+| Phase margin, gain-4 loop (deg) | at least 55 | 102.9 | 102.4 | 47.4 |
+| Phase margin, reset phase (deg) | at least 45 | 54.1 | 53.8 | 8.8 |
 | Closed-loop gain | 3.96 to 4.04 | 3.991 | 3.991 | 0.031 |
-| Read noise (uV rms, estimate) | at most 400 | 342 | 341 | 59 |
-| Offset after trim (mV) | at most 1 | 0.351 | 0.351 | 0.649 |
-| Trim range less the offset before trim (mV) | at least 0 | 10.38 | 10.38 | 10.38 |
+| Read noise (uV rms, estimate) | at most 400 | 341 | 338 | 62 |
+| Offset after trim (mV) | at most 1 | 0.351 | 0.447 | 0.553 |
+| Trim range less the offset before trim (mV) | at least 0 | 10.38 | 10.37 | 10.37 |
 | Trim DAC range (mV) | at least 12 | 15.58 | 15.58 | 3.58 |
 | Largest trim DAC step (mV) | at most 1 | 0.741 | 0.741 | 0.259 |
 | Bias start-up (us) | at most 5 | 0 | 0 | 5 |
-| Model agreement (mV) | at most 2 | 0.187 | 0.079 | 1.921 |
-| Trim logic slack, setup and hold (ns) | at least 0 | 21.65 and 0.20 | 21.65 and 0.20 | 0.20 |
+| Model agreement (mV) | at most 2 | 0.079 | 0.079 | 1.921 |
+| Logic slack, setup and hold (ns) | at least 0 | 21.65 and 0.20 | 1.05 and 0.19 | 0.19 |
 | Calibration decision error (uV) | at most 50 | 15.8 | 15.8 | 34.2 |
-| Gain-1 settling (us) | at most 1.5 | 1.024 | 1.017 | 0.483 |
+| Gain-1 settling (us) | at most 1.5 | 1.017 | 1.017 | 0.483 |
 
-The settling row at ss, 1.62 V, 3.0 V, 85 C, high passives is missed on the new bench. The bench
+The comparator's coupling capacitor on OUT (about 0.14 pF beside the 2 pF) takes 0.3 to 0.6
+degrees of phase margin. The logic's slack now includes the conversion clock. The settling row at
+ss, 1.62 V, 3.0 V, 85 C, high passives is missed on the settle bench, as on 5e0b16b. The bench
 pixel's floating diffusion leaks 85 fA through the TX drain junction at 85 C, and the reset PMOS
-returns only 13 fA at ss, so FD falls and OUT rises by about 0.036 mV/us. Measured against the
-value 22 us after TX, that drift uses 0.8 mV of the 1 mV band by 1.5 us. The same leakage gives
+returns only 13 fA at ss, so FD falls and OUT rises by about 0.036 mV/us. The same leakage gives
 the crossing's out_creep of 0.43 mV. The column itself has stopped there: with the leakage
 returned by a shorter reset PMOS, out_creep is 0.028 mV and settling 1.14 us at that crossing,
 but that PMOS leaks far too much at ff. The design failures, under Column settling, record the
-three attempts, and both rows stay open in `signoff/pending`. The settle bench of af0511d (final
-value 4.4 us after TX), run on the column of 5e0b16b, gives 1.176 us at that crossing.
+three attempts, and both rows stay open in `signoff/pending`.
 
 The five crossings of the specification's ranges (`signoff/kaycol_crossings.toml`) hold the short
 rows at the same limits. Their worst figures are below.
@@ -153,33 +189,31 @@ rows at the same limits. Their worst figures are below.
 | Row | Worst | Where |
 |---|---|---|
 | Whole-channel CDS gain | 3.989 | ss, 1.62 V, 3.0 V, 85 C, high passives |
-| Settling (us) | 1.803, missed | ss, 1.62 V, 3.0 V, 85 C, high passives |
-| Settling at the other four crossings (us) | 1.207 | ff, 1.98 V, 3.0 V, 85 C, high passives |
+| Settling (us) | 1.705, missed | ss, 1.62 V, 3.0 V, 85 C, high passives |
 | Change of OUT from 2 to 12 us after TX (mV) | 0.427, missed | ss, 1.62 V, 3.0 V, 85 C, high passives, gain 4 |
-| Change of OUT at the other four crossings (mV) | 0.124 | ff, 1.62 V, 3.0 V, 85 C, low passives, gain 4 |
-| Phase margin, gain-4 loop (deg) | 102.9 | ff, 1.98 V, 3.6 V, -40 C, low passives |
-| Phase margin, reset phase (deg) | 54.1 | ff, 1.98 V, 3.6 V, -40 C, low passives |
+| Phase margin, gain-4 loop (deg) | 102.4 | ff, 1.98 V, 3.6 V, -40 C, low passives |
+| Phase margin, reset phase (deg) | 53.8 | ff, 1.98 V, 3.6 V, -40 C, low passives |
 | Closed-loop gain | 3.991 | ff, 1.62 V, 3.0 V, 85 C, low passives |
-| Read noise (uV rms, estimate) | 341 | ff, 1.62 V, 3.0 V, 85 C, low passives |
+| Read noise (uV rms, estimate) | 338 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 | Trim DAC range (mV) | 15.58 | ff, 1.98 V, 3.6 V, -40 C, low passives |
 | Largest trim DAC step (mV) | 0.741 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 | Bias start-up (us) | 0 | every crossing |
 | Calibration decision error (uV) | 12.0 | ff, 1.98 V, 3.0 V, 85 C, high passives |
 | Gain-1 closed-loop gain | 0.9993 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 | Gain-1 settling (us) | 1.017 | ff, 1.98 V, 3.0 V, 85 C, high passives |
-| Gain-1 phase margin (deg) | 76.4 | ss, 1.62 V, 3.0 V, -40 C, low passives, OUT at VCM |
+| Gain-1 phase margin (deg) | 76.7 | ss, 1.62 V, 3.0 V, -40 C, low passives, OUT at VCM |
 | Column load compliance (V) | 0.402 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 
 The core's layout (`signoff/kaycol_core.toml`) passes DRC (the kit's KLayout deck and Magic's full
-rules) and LVS (netgen), and its trim DAC, extracted and alone with IBCOL into a bench source, has
-a largest step of 0.646, 0.519 and 0.735 mV at tt, ss and ff. The core is a strip of 58.0 um by
-194.6 um (11,286 um2): the trim DAC at the bottom, the op-amp above it and the bias on top. The
-sampler, column load and latch are still schematics.
+rules) and LVS (netgen) with the comparator's bias copy (MC2, IBCMP) in its PMOS row, and its trim
+DAC, extracted and alone with IBCOL into a bench source, has a largest step of 0.646, 0.519 and
+0.735 mV at tt, ss and ff. The core is a strip of 58.0 um by 194.6 um (11,286 um2): the trim DAC
+at the bottom, the op-amp above it and the bias on top. The routed column logic is 67.9 um square.
+The sampler, column load, latch and comparator are still schematics.
 
 The 100-sample mismatch runs of the trim bench at ss and ff, outside CI, are recorded in
 `doc/long_runs.rst`. In the run on af0511d every sample meets the offset rows, with 0.44 mV after
-trim at worst. The trim bench's offsets on 5e0b16b are those of af0511d to within 0.01 mV, and
-that run was not repeated on 5e0b16b.
+trim at worst. It was not repeated on 8222fcc.
 
 ## Using the channel
 
@@ -330,28 +364,56 @@ at tt, ss and ff, and the gain-1 difference 0.010, 0.007 and 0.029 mV. The gain-
 points to the reset level OUT0, where the model has no term for the charge that Srst injects as it
 opens. That charge lands on one unit of Cf at a gain of 4 and on four at a gain of 1.
 
-## Trim logic
+In its conversion mode the model adds the comparator (`kaycol_sscomp_model`). It stores OUT and
+RAMP when AZ falls and trips a delay after (OUT - OUTaz) + (RAMP - RAMPaz) falls through zero. The
+delay is interpolated through the comparator's block runs at OUT steps of 0, 0.5 and 1.0 V at the
+ramp's slope, so that the codes carry the comparator's level-dependent delay. The conversion bench
+(`tb/kaycol_conv_tb.sv`) converts the transistor conversion bench's two column steps and finds the
+column step at which each code begins over a 1.0 V OUT span, every code, through the chord transfer
+above, for DNL and INL against the end-point line. In the run on 8222fcc the model's result is within
+0.06, 0.05 and 0.11 counts of the transistors' interpolated result at tt, ss and ff, and its DNL
+and INL are 0.0004 and 0.037 counts at worst.
+
+## Column logic
+
+`rtl/kaycol_collogic.sv` joins the trim logic and the conversion counter in one block, which the
+stock flow routes with both clocks.
 
 `rtl/kaycol_trimlogic.sv` holds the search (`kaycol_sar`) and the decoder (`kaycol_trimdec`). The
 search's 15 registers clock on the falling edge of a gated clock. The kit's clock gate
 (sky130_fd_sc_hd__dlclkp_1) passes CLK only while CAL is high or START has changed since the last
-edge, so the logic draws 0.142 uW through a row at 10 MHz in the run on 5e0b16b.
+edge.
 
-`tb/kaycol_trimlogic_tb.sv` runs the logic around the model in calibration mode with its tt
+`rtl/kaycol_count.sv` is the conversion counter: a 12-bit up/down count, saturated to the 11-bit
+DATA at its one load a row, behind its own clock gate enabled by RUN and one more cycle. CMP passes
+two synchronising flops, which are cleared at the first edge of each window, so that both windows
+start alike and the latency cancels. In the gate-level deck at tt the column logic draws
+0.135 uW through a row with both clocks gated, and the counter 1,555 fJ a CCLK cycle.
+
+`tb/kaycol_trimlogic_tb.sv` runs the trim logic around the model in calibration mode with its tt
 parameters. It searches 396 offsets across and beyond the trim range, among them offsets just
 either side of each of the 63 decision boundaries, and checks the code found against the model's
 own decisions and against the nearest code (either neighbour within 0.25 mV of the midpoint). It
 also checks one decision a clock, CAL and DONE, the decoder at all 64 codes, a second START after
 DONE and a reset in the middle of a search. Fifteen of the searches raise START while CLK is high,
-and check that CAL rises at the second falling edge, not the first, and that the search then ends
-as usual. Its reset test fails on any unknown or floating output after reset. In the run on
-5e0b16b it made 22,625 checks with no failure.
+and check that CAL rises at the second falling edge, not the first. Its reset test fails on any
+unknown or floating output after reset.
 
-`make flow` takes the logic through the stock OpenROAD flow on sky130hd (`flow/config.mk`), with a
-10 MHz clock and a 5% derate, repaired at the slow and fast corners. In the run on 5e0b16b the
-result is 92 cells on a 50 um square. `scripts/gates_spice.py` types the routed netlist out as a subcircuit of the kit's
-standard cells with each net's routed capacitance, which the channel bench runs from its own
-supply source. The trim bench's mismatch runs keep the logic co-simulated in Icarus.
+`tb/kaycol_count_tb.sv` runs the counter around the model's comparator, with its delays from the
+comparator's block runs at tt, through 138 rows: 121 signal steps from 0 past full scale, results
+below zero, rows with no crossing, saturation at both ends, a CMP pulse, a reset in the middle of a
+conversion, and the clock gated outside the windows. It checks each result against the ramp's
+arithmetic (exact, or within one count where a trip falls within 0.5 ns of a CCLK edge), and that
+DATA changes at most once a row. Its reset test fails on any unknown output.
+
+`make flow` takes the column logic through the stock OpenROAD flow on sky130hd (`flow/config.mk`),
+with CLK at 10 MHz and CCLK at 100 MHz as asynchronous groups, CMP as a false path, and a 5% derate,
+repaired at the slow and fast corners. In the run on 8222fcc the result is 310 cells on a 67.9 um
+square. `scripts/gates_spice.py` types the routed netlist out as a subcircuit of the kit's standard
+cells with each net's routed capacitance. The channel bench's post script runs it at tt from its own
+supply source: a search with Q low, which must end at code 31, an idle row, and a 128-cycle CCLK
+burst, which must count 128. Every other bench co-simulates the logic in Icarus, with CCLK made
+inside the wrapper from an enable window.
 
 ## Building and testing
 
@@ -374,8 +436,9 @@ Install what the checks need, build everything from source, sign off every confi
 |---|---|
 | `make xschem` | netlists the leaf cells into `build/xschem/` |
 | `make layout` | draws the core with `layout/kaycol_core.tcl` in batch Magic into `build/layout/kaycol_core.gds` |
-| `make rtl` | compiles the trim logic with the kit's cell models for co-simulation |
-| `make flow` | takes the trim logic through the stock OpenROAD flow on sky130hd into `build/flow/`, and types the routed gates out as a SPICE subcircuit of the kit's standard cells |
+| `make rtl` | compiles the trim logic, the column logic and the counter with the kit's cell models for co-simulation |
+| `make flow` | takes the column logic through the stock OpenROAD flow on sky130hd into `build/flow/`, and types the routed gates out as a SPICE subcircuit of the kit's standard cells |
+| `make power-gates` | runs one channel row at tt with the column logic as gates through both conversions (outside CI; see `doc/long_runs.rst`) |
 | `make mismatch` | runs the trim bench over 100 mismatch samples at ss and ff (about 6 minutes on 8 cores) |
 | `make datasheet` | writes `doc/datasheet.rst`, its curves and the layout picture from the last sign-off runs, or from the recorded runs that `DATASHEET_FLAGS` names |
 | `make schematics` | rewrites the trim DAC's regular array from `xschem/gen_trimdac.py` |
@@ -384,12 +447,12 @@ Install what the checks need, build everything from source, sign off every confi
 |---|---|
 | `xschem/` | leaf cells drawn in xschem, and the writer of the trim DAC's regular array |
 | `layout/` | the core's Magic script (`kaycol_core.tcl`, run by `make layout`) and the three block scripts that it sources |
-| `spice/` | hand-written levels `kaycol_core` and `kaycol_channel` |
-| `rtl/` | trim search, decoder and the co-simulation wrapper |
+| `spice/` | hand-written levels `kaycol_core`, `kaycol_column` and `kaycol_channel` |
+| `rtl/` | trim search, decoder, conversion counter, the column logic block and the trim logic's co-simulation wrapper |
 | `model/` | real-number model of the channel in SystemVerilog |
-| `tb/` | Icarus benches: the trim logic around the model, and the model's readout |
-| `flow/` | the stock OpenROAD flow's configuration and constraints for the trim logic |
-| `benches/` | ngspice decks of every row, with shared stimulus in `benches/include/` and the model's block runs in `benches/model/` |
+| `tb/` | Icarus benches: the trim logic and the counter around the model, and the model's readout and conversion |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the column logic |
+| `benches/` | ngspice decks of every row, with shared stimulus in `benches/include/`, the model's block runs in `benches/model/`, and the bench photodiode and co-simulation wrappers in `benches/models/` |
 | `scripts/` | model and logic benches, flow timing and gate netlist writer, read-noise estimate, datasheet and layout picture writers |
 | `signoff/` | configurations (channel, crossings, core layout), locked rows, shared cells and benches, and the open list |
 | `doc/` | datasheet, design review, design failures and long runs |
