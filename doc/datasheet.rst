@@ -8,8 +8,8 @@ power-up, trims the op-amp's offset. The rows that name a gain of 1 or the gain-
 and the gain-1 phase margin is taken with OUT at VCM, VCM + 0.4 V and VCM + 0.8 V, so it shows a range.
 
 This page is written by scripts/datasheet.py on 2026-12-26 from the sign-off runs of
-5e0b16b on signoff/kaycol.toml, signoff/kaycol_crossings.toml and signoff/kaycol_core.toml.
-The channel's benches simulate the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch.
+8222fcc on signoff/kaycol.toml, signoff/kaycol_crossings.toml and signoff/kaycol_core.toml.
+The channel's benches simulate the extracted core (capacitance only) with the schematic pixel, column load, sampler, latch and comparator.
 The From column of each table and the caption of each figure say what a figure was simulated on.
 A range gives the least and greatest of the mismatch samples. A blank cell is a corner at which the row
 is not judged, and "no value" marks a corner at which the run gave none.
@@ -32,44 +32,44 @@ Specification rows
    * - Whole-channel CDS gain, typical corner
      - at least 3.96, at most 4.04
      - 
-     - 3.991
+     - no value
      - 
      - 
-     - extracted core, schematic front end
+     - no value in this run
    * - Whole-channel CDS gain
      - at least 3.96, at most 4.04
      - 
-     - 3.991
-     - 3.991
-     - 3.991
-     - extracted core, schematic front end
+     - no value
+     - no value
+     - no value
+     - no value in this run
    * - Channel power, latch clocked at 10 MHz
      - at most 470
      - uW
-     - 159.8
+     - no value
      - 
      - 
-     - extracted core, schematic front end
+     - no value in this run
    * - Settling to 1 mV after a 0.25 V pixel step
      - at most 1.5
      - us
-     - 0.9261
+     - 0.9246
      - 1.051
-     - 0.8376
+     - 0.8371
      - extracted core, schematic front end
    * - Phase margin, gain-4 loop, 2 pF load
      - at least 55
      - deg
-     - 106.6
-     - 112.6
-     - 104.6
+     - 106.1
+     - 112.1
+     - 104.1
      - extracted core, schematic front end
    * - Phase margin, unity-feedback reset phase, 2 pF load
      - at least 45
      - deg
-     - 67.14
-     - 75.76
-     - 60.84
+     - 66.46
+     - 74.94
+     - 60.23
      - extracted core, schematic front end
    * - Closed-loop gain
      - at least 3.96, at most 4.04
@@ -81,30 +81,30 @@ Specification rows
    * - Read noise at the column line (estimate from .noise plus kT/C)
      - at most 400
      - uV
-     - 301.4
-     - 262.7
-     - 338.8
+     - 298.7
+     - 259.7
+     - 336.3
      - extracted core, schematic front end
    * - Op-amp offset in the loop after trim
      - at most 1
      - mV
      - 
-     - 0.01764 to 0.2828
-     - 0.03316 to 0.351
+     - 0.02078 to 0.2772
+     - 0.03108 to 0.4471
      - extracted core, schematic front end
    * - Trim range less the offset before trim
      - at least 0
      - mV
      - 
-     - 10.38 to 17.45
-     - 16.99 to 24.05
+     - 10.37 to 16.4
+     - 17.26 to 23.26
      - extracted core, schematic front end
    * - Op-amp offset in the loop before trim (printed) (stretch)
      - printed
      - mV
      - 
-     - 0.02307 to 6.744
-     - 0.06133 to 6.857
+     - 0.05534 to 4.545
+     - 0.01227 to 4.623
      - extracted core, schematic front end
    * - Trim DAC range, each polarity, input-referred
      - at least 12
@@ -145,8 +145,8 @@ Specification rows
      - at most 0.001
      - 
      - 
-     - 0.0003126
-     - 0.0003154
+     - 0.0003107
+     - 0.0003138
      - extracted core, schematic front end
    * - Self-checking bench failures
      - at most 0
@@ -165,14 +165,14 @@ Specification rows
    * - Worst setup slack, slow and fast, 5% derate
      - at least 0
      - ns
-     - 21.65
+     - 1.046
      - 
      - 
      - extracted core
    * - Worst hold slack, slow and fast, 5% derate
      - at least 0
      - ns
-     - 0.2008
+     - 0.1938
      - 
      - 
      - extracted core
@@ -187,8 +187,8 @@ Specification rows
      - printed
      - mV
      - 
-     - 2.747
-     - 2.777
+     - 2.119
+     - 2.162
      - extracted core, schematic front end
    * - Closed-loop gain at a gain of 1, 0.64 V column step
      - at least 0.99, at most 1.01
@@ -207,23 +207,23 @@ Specification rows
    * - Settling to 1 mV after a 0.8 V pixel step at a gain of 1
      - at most 1.5
      - us
-     - 0.8334
+     - 0.833
      - 1.014
      - 0.7058
      - extracted core, schematic front end
    * - Largest change of OUT between 2 and 12 us after TX, strobe-period averages, both gains
      - at most 0.25
      - mV
-     - 0.01026 to 0.04551
-     - 0.00944 to 0.03948
-     - 0.02997 to 0.1349
+     - 0.01024 to 0.04551
+     - 0.009441 to 0.03947
+     - 0.0299 to 0.1347
      - extracted core, schematic front end
    * - Phase margin, gain-1 loop, 2 pF load, OUT at VCM, VCM + 0.4 V and VCM + 0.8 V
      - at least 55
      - deg
-     - 92.29 to 92.96
-     - 94.23 to 98.93
-     - 86.22 to 86.51
+     - 91.85 to 92.33
+     - 94.08 to 98.2
+     - 85.63 to 86.1
      - extracted core, schematic front end
    * - CDS gain of the first row after a change from a gain of 4 to a gain of 1
      - at least 0.99, at most 1.01
@@ -235,23 +235,23 @@ Specification rows
    * - Read noise at the column line at a gain of 1 (estimate from .noise plus kT/C) (stretch)
      - at most 400
      - uV
-     - 433.9
-     - 367.9
-     - 489.1
+     - 429.3
+     - 363.1
+     - 484.7
      - extracted core, schematic front end
    * - Gain mismatch at a gain of 1, sigma over mean (stretch)
      - at most 0.001
      - 
      - 
-     - 0.0002345
-     - 0.0002385
+     - 0.0002326
+     - 0.0002378
      - extracted core, schematic front end
    * - Change of a dark row's CDS step on OUT after a 0.25 V row of another pixel on the column
      - at most 0.25
      - mV
-     - 0.0047
+     - 0.0048
      - 0.0067
-     - 0.0036
+     - 0.0037
      - extracted core, schematic front end
    * - Op-amp DC gain into 2 pF
      - at least 70
@@ -263,16 +263,16 @@ Specification rows
    * - Op-amp unity-gain frequency into 2 pF
      - at least 25
      - MHz
-     - 34.47
-     - 31.64
-     - 40.69
+     - 34.48
+     - 31.66
+     - 40.71
      - extracted core
    * - Op-amp slew rate, the slower edge of a 0.8 V inverting step into 2 pF
      - at least 7
      - V/us
-     - 14.08
-     - 9.62
-     - 20.23
+     - 14.1
+     - 9.631
+     - 20.25
      - extracted core
    * - Gain from VDD to OUT at 10 kHz, amplify phase (stretch)
      - printed
@@ -284,9 +284,9 @@ Specification rows
    * - Gain from VDD to OUT at 1 MHz, amplify phase (stretch)
      - printed
      - dB
-     - -44.73
-     - -45.89
-     - -50.22
+     - -44.45
+     - -47.04
+     - -49.89
      - extracted core, schematic front end
    * - Gain from VDDPIX to OUT at 10 kHz, amplify phase (stretch)
      - printed
@@ -298,9 +298,9 @@ Specification rows
    * - Gain from VDDPIX to OUT at 1 MHz, amplify phase (stretch)
      - printed
      - dB
-     - -3.719
-     - -4.929
-     - -2.558
+     - -3.715
+     - -4.925
+     - -2.555
      - extracted core, schematic front end
    * - Gain from VDD to the CDS difference at 10 kHz (stretch)
      - printed
@@ -312,9 +312,9 @@ Specification rows
    * - Gain from VDD to the CDS difference at 1 MHz (stretch)
      - printed
      - dB
-     - -38.82
-     - -39.98
-     - -44.3
+     - -38.54
+     - -41.12
+     - -43.97
      - extracted core, schematic front end
    * - Gain from VDDPIX to the CDS difference at 10 kHz (stretch)
      - printed
@@ -326,21 +326,21 @@ Specification rows
    * - Gain from VDDPIX to the CDS difference at 1 MHz (stretch)
      - printed
      - dB
-     - 2.194
-     - 0.9836
-     - 3.355
+     - 2.198
+     - 0.9879
+     - 3.358
      - extracted core, schematic front end
    * - Column step of a dark row of the bench pixel, its junction photodiode charged through TX (stretch)
      - printed
      - mV
-     - 4.919
-     - 4.01
+     - 4.915
+     - 4.009
      - 15.31
      - extracted core, schematic front end
    * - Largest trimmed offset at -40 and 85 C, code found at 27 C (stretch)
      - at most 1
      - mV
-     - 0.1852 to 1.062
+     - 0.08016 to 1.023
      - 
      - 
      - extracted core, schematic front end
@@ -350,6 +350,90 @@ Specification rows
      - 0.3305
      - 0.3
      - 0.4158
+     - extracted core, schematic front end
+   * - Counts a volt at the column from 0.05 and 0.25 V steps, against Cs/Cf over the count size
+     - at least 0.99, at most 1.01
+     - 
+     - 0.9991
+     - 0.9977
+     - 0.9977
+     - extracted core, schematic front end
+   * - Result of a row with TX held low
+     - at least -2, at most 2
+     - counts
+     - 0
+     - 0
+     - 6
+     - extracted core, schematic front end
+   * - Signal less reset crossing time with no step, from the interpolated comparator edges
+     - at most 0.3
+     - counts
+     - 
+     - 0.07646
+     - 0.007622
+     - extracted core, schematic front end
+   * - Comparator delay at the ramp's slope, signal conversion against reset conversion
+     - at most 1
+     - counts
+     - 0.0304 to 0.0728
+     - 0.064 to 0.0888
+     - 0.0032 to 0.0194
+     - extracted core, schematic front end
+   * - Read noise of the converted result at the column (estimate from .noise plus quantisation)
+     - at most 400
+     - uV
+     - 271.5
+     - 233.4
+     - 321.6
+     - extracted core, schematic front end
+   * - Result's change with 10 mV of VDD ripple at 10 kHz, worst of four phases (stretch)
+     - printed
+     - counts
+     - 0.027 to 0.1839
+     - 
+     - 
+     - extracted core, schematic front end
+   * - Result's change with 10 mV of VDD ripple at 1 MHz, worst of four phases (stretch)
+     - printed
+     - counts
+     - 0.1263 to 0.2819
+     - 
+     - 
+     - extracted core, schematic front end
+   * - Result's change with 10 mV of VDDPIX ripple at 10 kHz, worst of four phases (stretch)
+     - printed
+     - counts
+     - 1.061 to 4.902
+     - 
+     - 
+     - extracted core, schematic front end
+   * - Result's change with 10 mV of VDDPIX ripple at 1 MHz, worst of four phases (stretch)
+     - printed
+     - counts
+     - 4.485 to 8.438
+     - 
+     - 
+     - extracted core, schematic front end
+   * - DNL of the model's conversion over every code, comparator delay from block runs
+     - at most 0.5
+     - counts
+     - 0.00024
+     - 0.00013
+     - 0.00038
+     - extracted core, schematic front end
+   * - INL of the model's conversion over every code, end-point line
+     - at most 1
+     - counts
+     - 0.02164
+     - 0.0086
+     - 0.03664
+     - extracted core, schematic front end
+   * - Wrong comparator decisions after auto-zero, the ramp stopped 1 count either side of the trip, OUT stepped by 0 and 1.0 V
+     - at most 0
+     - 
+     - 0 to 0
+     - 0 to 0
+     - 0 to 0
      - extracted core, schematic front end
    * - Model CDS gain at the 0.25 V step
      - at least 3.96, at most 4.04
@@ -365,13 +449,41 @@ Specification rows
      - 0.9995
      - 0.9993
      - extracted core, schematic front end
+   * - Failures of the counter bench around the comparator model
+     - at most 0
+     - 
+     - 0
+     - 0
+     - 0
+     - extracted core, schematic front end
+   * - Unknown or floating counter outputs after reset
+     - at most 0
+     - 
+     - 0
+     - 0
+     - 0
+     - extracted core, schematic front end
+   * - Setup slack of the CCLK paths in the routed column logic, slow and fast, 5% derate
+     - at least 0
+     - ns
+     - 1.046
+     - 1.046
+     - 1.046
+     - extracted core
+   * - Hold slack of the CCLK paths in the routed column logic, slow and fast, 5% derate
+     - at least 0
+     - ns
+     - 0.1938
+     - 0.1938
+     - 0.1938
+     - extracted core
    * - Trim logic power through a row, clock gated
      - at most 5
      - uW
-     - 0.1416
+     - no value
      - 
      - 
-     - extracted core, schematic front end
+     - no value in this run
    * - Trim DAC range, each polarity, at least 5 sigma of the offset before trim
      - at least 15
      - mV
@@ -382,10 +494,12 @@ Specification rows
    * - Decision error of a 250 us calibration trial, input-referred
      - at most 50
      - uV
-     - 6.653
-     - 15.76
-     - 1.641
+     - 6.66
+     - 15.77
+     - 1.644
      - extracted core, schematic front end
+
+These rows have no value in this run: Whole-channel CDS gain, typical corner; Whole-channel CDS gain; Channel power, latch clocked at 10 MHz; Trim logic power through a row, clock gated.
 
 Crossings
 ---------
@@ -412,34 +526,34 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
      - 3.991
      - 3.992
      - 3.992
-     - 3.99
+     - 3.989
      - extracted core, schematic front end
    * - Settling to 1 mV after a 0.25 V pixel step
      - at most 1.5
      - us
-     - 1.803
-     - 0.841
-     - 0.7258
-     - 0.7153
+     - 1.704
+     - 0.8405
+     - 0.7248
+     - 0.7145
      - 1.207
      - extracted core, schematic front end
    * - Phase margin, gain-4 loop, 2 pF load
      - at least 55
      - deg
-     - 112.4
-     - 107
-     - 102.9
-     - 118.3
-     - 105.3
+     - 111.9
+     - 106.5
+     - 102.4
+     - 117.6
+     - 104.8
      - extracted core, schematic front end
    * - Phase margin, unity-feedback reset phase, 2 pF load
      - at least 45
      - deg
-     - 77.29
-     - 62.81
-     - 54.12
-     - 63.07
-     - 74.9
+     - 76.44
+     - 62.2
+     - 53.77
+     - 62.72
+     - 74.02
      - extracted core, schematic front end
    * - Closed-loop gain
      - at least 3.96, at most 4.04
@@ -453,11 +567,11 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Read noise at the column line (estimate from .noise plus kT/C)
      - at most 400
      - uV
-     - 321.8
-     - 340.8
-     - 271.3
-     - 289
-     - 313.4
+     - 318.3
+     - 338.1
+     - 269.4
+     - 286.2
+     - 310.1
      - extracted core, schematic front end
    * - Trim DAC range, each polarity, input-referred
      - at least 12
@@ -480,12 +594,12 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Bias current within 2% after a 10 us supply ramp
      - at most 5
      - us
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - extracted core, schematic front end
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value in this run
    * - Closed-loop gain at a gain of 1, 0.64 V column step
      - at least 0.99, at most 1.01
      - 
@@ -499,28 +613,28 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
      - at most 1.5
      - us
      - 1.014
-     - 0.7052
-     - 0.7039
-     - 0.6419
+     - 0.7051
+     - 0.7038
+     - 0.6418
      - 1.017
      - extracted core, schematic front end
    * - Largest change of OUT between 2 and 12 us after TX, strobe-period averages, both gains
      - at most 0.25
      - mV
-     - 0.1095 to 0.4268
-     - 0.02958 to 0.1245
-     - 0.01193 to 0.05295
-     - 0.01193 to 0.04845
-     - 0.02096 to 0.1029
+     - 0.1095 to 0.4267
+     - 0.02959 to 0.1244
+     - 0.01193 to 0.05281
+     - 0.01193 to 0.04846
+     - 0.02095 to 0.1028
      - extracted core, schematic front end
    * - Phase margin, gain-1 loop, 2 pF load, OUT at VCM, VCM + 0.4 V and VCM + 0.8 V
      - at least 55
      - deg
-     - 94.61 to 96.79
-     - 85.33 to 85.89
-     - 82.86 to 83.98
-     - 76.45 to 83.29
-     - 99.18 to 101.6
+     - 94.39 to 96.19
+     - 85.06 to 85.41
+     - 82.65 to 83.57
+     - 76.68 to 82.9
+     - 98.29 to 100.8
      - extracted core, schematic front end
    * - Column current within 2% of its reset-level value down to this column level, column load alone
      - at most 0.65
@@ -543,12 +657,14 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Decision error of a 250 us calibration trial, input-referred
      - at most 50
      - uV
-     - 11.86
-     - 1.342
-     - 3.245
-     - 4.323
-     - 11.97
+     - 11.87
+     - 1.345
+     - 3.249
+     - 4.326
+     - 11.98
      - extracted core, schematic front end
+
+These rows have no value in this run: Bias current within 2% after a 10 us supply ramp.
 
 A row missed at a crossing stays open in signoff/pending, with its reason.
 
@@ -576,6 +692,118 @@ trim DAC step on the extracted core alone, with IBCOL into a bench source.
      - 0.7352
      - extracted core alone
 
+Conversion
+----------
+
+Each column converts OUT with a single-slope converter and digital CDS. The comparator sums OUT and
+a global falling ramp on one gate of its first stage and trips where that gate is back at its
+auto-zero level. The counter counts CCLK (100 MHz) down from the reset ramp's start until the
+comparator trips, then up from the signal ramp's start, so the result is 4 (Vreset - Vsignal) in
+counts of 1.1 V / 1,024 at OUT, 269 uV at the column in gain 4. The
+comparator's offset and delay, the op-amp's residual offset and Srst's charge injection are in
+both conversions and cancel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instant in the row
+     - Event
+   * - 0 to 1.45 us
+     - pixel reset, Srst closed, auto-zero (AZ) with the ramp at its start level
+   * - 1.45 us
+     - AZ opens; the ramp steps 20 counts up so that the first stage clips
+   * - 1.55 us
+     - Srst opens
+   * - 1.6 to 2.24 us
+     - reset conversion, 64 counts, counting down
+   * - 2.45 us
+     - TX pulses for 200 ns
+   * - 4.0 to 14.24 us
+     - signal conversion, 1,024 counts, counting up
+   * - 14.5 us
+     - next row; DATA holds the result until the next signal conversion ends
+
+The table gives the conversion's rows at each corner, the worst value where a row is run at
+several settings. The DNL and INL come from the model over every code, with the comparator's
+delay from block runs at OUT steps of 0, 0.5 and 1.0 V at the corner. The read noise is weighted
+by the interval between the two crossings (2.4 us with no signal, 11.7 us at full scale) and
+counts the comparator and the quantisation of both conversions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Gain against Cs/Cf over the count size
+     - 0.9991
+     - 0.9977
+     - 0.9977
+   * - Result with TX held low (counts)
+     - 0
+     - 0
+     - 6
+   * - Delay skew, signal against reset conversion (counts)
+     - 0.0304 to 0.0728
+     - 0.064 to 0.0888
+     - 0.0032 to 0.0194
+   * - Fixed-pattern sigma, 20 samples (counts)
+     - no value
+     - 0.07646
+     - 0.007622
+   * - Read noise at the column, estimate (uV rms)
+     - 271.5
+     - 233.4
+     - 321.6
+   * - DNL, model (counts)
+     - 0.00024
+     - 0.00013
+     - 0.00038
+   * - INL, model (counts)
+     - 0.02164
+     - 0.0086
+     - 0.03664
+   * - Wrong decisions 1 count from the trip
+     - 0 to 0
+     - 0 to 0
+     - 0 to 0
+
+The supply rows give the result's change against a column without ripple, from the interpolated
+comparator edges, worst of four ripple phases at zero and full-scale signal, with 10 mV of ripple.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple
+     - tt (counts)
+   * - VDD, 10 kHz
+     - 0.027 to 0.1839
+   * - VDD, 1 MHz
+     - 0.1263 to 0.2819
+   * - VDDPIX, 10 kHz
+     - 1.061 to 4.902
+   * - VDDPIX, 1 MHz
+     - 4.485 to 8.438
+
+The bench pixel's dark step (see Bench pixel) in counts of the conversion, at a gain of 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Dark step (counts)
+     - 18
+     - 15
+     - 57
+
+.. figure:: img/conversion.png
+
+   Result against the column step at each corner: the model's transfer over every code and the transistor conversions of the convert and adc benches. Run of 8222fcc, the extracted core (capacitance only) with the schematic pixel, column load, sampler, latch and comparator, and the co-simulated counter.
+
 Op-amp
 ------
 
@@ -596,13 +824,13 @@ slew rate is the slower of the rising and falling edges.
      - 78.04
      - 73.21
    * - Unity-gain frequency (MHz)
-     - 34.47
-     - 31.64
-     - 40.69
+     - 34.48
+     - 31.66
+     - 40.71
    * - Slew rate (V/us)
-     - 14.08
-     - 9.62
-     - 20.23
+     - 14.1
+     - 9.631
+     - 20.25
 
 Supply rejection
 ----------------
@@ -625,17 +853,17 @@ OUT. The first table is the continuous-time gain of the amplify phase.
      - -31
      - -27.47
    * - VDD, 1 MHz
-     - -44.73
-     - -45.89
-     - -50.22
+     - -44.45
+     - -47.04
+     - -49.89
    * - VDDPIX, 10 kHz
      - -1.828
      - -2.416
      - -1.136
    * - VDDPIX, 1 MHz
-     - -3.719
-     - -4.929
-     - -2.558
+     - -3.715
+     - -4.925
+     - -2.555
 
 The CDS difference weights ripple by 2 sin(pi f T), with T = 1.55 us between Srst opening and
 the reading 1.5 us after TX. The second table is the first times that weight, which is the gain
@@ -653,17 +881,17 @@ from each supply to the CDS result that you read.
      - -51.23
      - -47.7
    * - VDD, 1 MHz
-     - -38.82
-     - -39.98
-     - -44.3
+     - -38.54
+     - -41.12
+     - -43.97
    * - VDDPIX, 10 kHz
      - -22.06
      - -22.65
      - -21.37
    * - VDDPIX, 1 MHz
-     - 2.194
-     - 0.9836
-     - 3.355
+     - 2.198
+     - 0.9879
+     - 3.358
 
 Bench pixel
 -----------
@@ -682,8 +910,8 @@ bench pixel's own figure, not the column's.
      - ss
      - ff
    * - Column step of a dark row (mV)
-     - 4.919
-     - 4.01
+     - 4.915
+     - 4.009
      - 15.31
 
 Temperature and recalibration
@@ -699,21 +927,21 @@ pair's offset does not, so the trimmed offset drifts in proportion to k + 1/2.
    * - Figure
      - Value
    * - Largest trimmed offset at 27 C (mV)
-     - 0.353
+     - 0.286
    * - Largest trimmed offset at -40 C (mV)
-     - 1.062
+     - 1.023
    * - Largest trimmed offset at 85 C (mV)
-     - 0.975
+     - 0.725
    * - Offset slope below 27 C, per code (uV/C)
-     - 1.61
+     - 1.50
    * - Offset slope above 27 C, per code (uV/C)
-     - 1.56
+     - 1.53
    * - Mean trim step at 27 C (mV)
-     - 0.621
+     - 0.624
 
 A column with 15 mV of offset before trim, the 5-sigma bound that the trim range is held to,
 trims to about k = 24. Starting from the largest offset at 27 C, it
-reaches 1 mV after 16 C of cooling or 17 C of warming. Calibrate
+reaches 1 mV after 19 C of cooling or 19 C of warming. Calibrate
 again after the die temperature has moved by 15 C since the last calibration.
 
 Loop gain
@@ -724,7 +952,7 @@ feedback), each with 2 pF on OUT.
 
 .. figure:: img/loop_gain.png
 
-   Loop gain at tt, ss and ff. Run of 5e0b16b, extracted core with the schematic sampler.
+   Loop gain at tt, ss and ff. Run of 8222fcc, extracted core with the schematic sampler.
 
 Tracking of the nulling device
 ------------------------------
@@ -776,7 +1004,7 @@ reference capacitor of Cc's size, so it includes the wiring capacitance on NZ.
 
 .. figure:: img/rz_gm7.png
 
-   gm7 and 1/Rz relative to tt, and Rz times gm7, at the corners (left of the line) and the crossings. Run of 5e0b16b, extracted core.
+   gm7 and 1/Rz relative to tt, and Rz times gm7, at the corners (left of the line) and the crossings. Run of 8222fcc, extracted core.
 
 Trim DAC
 --------
@@ -785,17 +1013,19 @@ The offset in the loop is V(OUT) - V(VCM) at each forced code k, with the core a
 
 .. figure:: img/dac_transfer.png
 
-   Trim DAC transfer at tt, ss and ff. Run of 5e0b16b, extracted core.
+   Trim DAC transfer at tt, ss and ff. Run of 8222fcc, extracted core.
 
 Row readout
 -----------
 
-The channel bench runs the routed trim logic as the kit's standard cells, on their own supply
-source, through calibration and the row.
+The channel bench runs the routed column logic as the kit's standard cells, on their own supply
+source, through calibration and one row with conversion. Its counter idles in the row, where a
+co-simulated copy converts, and counts a 128-cycle burst after it, whose energy a cycle gives the
+counter's share of the power.
 
 .. figure:: img/channel_row.png
 
-   One row after calibration at tt. Run of 5e0b16b, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch, and the routed trim logic on the kit's standard cells.
+   One row with conversion after calibration at tt. Run of 8222fcc, the extracted core (capacitance only) with the schematic pixel, column load, sampler, latch and comparator, and the routed column logic on the kit's standard cells.
 
 Read noise by device
 --------------------
@@ -814,26 +1044,26 @@ part of the noise power.
      - tt (uV)
      - ss (uV)
      - ff (uV)
-   * - core nfet_01v8, gate trb, VSS to tra, 2 fingers
-     - 132.7 (19%)
-     - 116.2 (20%)
-     - 147.9 (19%)
    * - pixel XMSF (nfet_g5v0d10v5)
-     - 126.9 (18%)
+     - 127.0 (18%)
      - 105.1 (16%)
      - 147.2 (19%)
+   * - core nfet_01v8, gate trb, VSS to tra, 2 fingers
+     - 131.3 (19%)
+     - 114.7 (20%)
+     - 146.6 (19%)
    * - core nfet_01v8, gate trb, VSS to trb, 2 fingers
-     - 116.9 (15%)
-     - 98.5 (14%)
-     - 130.7 (15%)
-   * - core nfet_01v8, gate tra, OUT to VSS, 24 fingers
-     - 69.9 (5%)
-     - 60.4 (5%)
-     - 77.9 (5%)
+     - 116.3 (15%)
+     - 97.9 (14%)
+     - 130.1 (15%)
    * - core pfet_01v8, gate INN, trb to xota_tail, 24 fingers
-     - 67.7 (5%)
-     - 61.3 (5%)
-     - 77.7 (5%)
+     - 66.9 (5%)
+     - 60.3 (5%)
+     - 76.9 (5%)
+   * - core nfet_01v8, gate tra, OUT to VSS, 24 fingers
+     - 67.5 (5%)
+     - 58.1 (5%)
+     - 75.6 (5%)
    * - bench RW4
      - 62.2 (4%)
      - 56.6 (5%)
@@ -843,49 +1073,49 @@ part of the noise power.
      - 47.4 (3%)
      - 66.5 (4%)
    * - core pfet_01v8, gate INP, tra to xota_tail, 24 fingers
-     - 54.9 (3%)
-     - 49.9 (4%)
-     - 63.7 (4%)
+     - 54.5 (3%)
+     - 49.3 (4%)
+     - 63.4 (4%)
    * - sampler XMCOLP (pfet_g5v0d10v5)
-     - 48.9 (3%)
-     - 25.6 (1%)
-     - 59.4 (3%)
+     - 48.7 (3%)
+     - 25.4 (1%)
+     - 59.1 (3%)
    * - core nfet_01v8_lvt, gate vbc, tra to xota_nz, 2 fingers
-     - 55.6 (3%)
-     - 53.5 (4%)
-     - 59.2 (3%)
+     - 54.3 (3%)
+     - 52.1 (4%)
+     - 58.0 (3%)
    * - sampled kT/C on Cs and Cf
      - 50.9 (3%)
      - 44.9 (3%)
      - 55.6 (3%)
    * - sampler XMCOLN (nfet_g5v0d10v5) (4kT.gds)
-     - 50.7 (3%)
-     - 49.0 (3%)
-     - 55.5 (3%)
+     - 50.4 (3%)
+     - 48.6 (4%)
+     - 55.2 (3%)
    * - core pfet_01v8, gate vbp, OUT to VDD, 60 fingers
-     - 41.7 (2%)
-     - 39.1 (2%)
-     - 44.9 (2%)
+     - 40.3 (2%)
+     - 37.6 (2%)
+     - 43.5 (2%)
    * - core pfet_01v8, gate vbp, VDD to xota_tail, 12 fingers
-     - 35.2 (1%)
-     - 30.3 (1%)
-     - 38.1 (1%)
+     - 34.4 (1%)
+     - 29.5 (1%)
+     - 37.3 (1%)
    * - bench RVCM
-     - 26.3 (1%)
-     - 22.8 (1%)
-     - 31.7 (1%)
-   * - 145 other devices
-     - 97.5 (10%)
-     - 92.3 (12%)
-     - 107.3 (10%)
+     - 26.1 (1%)
+     - 22.6 (1%)
+     - 31.5 (1%)
+   * - 169 other devices
+     - 96.2 (10%)
+     - 90.8 (12%)
+     - 106.0 (10%)
    * - Read noise, estimate
-     - 301.4
-     - 262.7
-     - 338.8
+     - 298.7
+     - 259.7
+     - 336.3
 
 .. figure:: img/read_noise.png
 
-   The 10 largest shares at tt, ss and ff, an estimate from .noise plus kT/C. Run of 5e0b16b, the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch.
+   The 10 largest shares at tt, ss and ff, an estimate from .noise plus kT/C. Run of 8222fcc, the extracted core (capacitance only) with the schematic pixel, column load, sampler, latch and comparator.
 
 Trimmed offset
 --------------
@@ -906,20 +1136,20 @@ after trim is 1 mV.
      - Before trim, sigma (mV)
    * - ss
      - 20
-     - 0.283
-     - 0.132
-     - 6.74
-     - 2.747
+     - 0.277
+     - 0.117
+     - 4.55
+     - 2.119
    * - ff
      - 20
-     - 0.351
-     - 0.174
-     - 6.86
-     - 2.777
+     - 0.447
+     - 0.185
+     - 4.62
+     - 2.162
 
 .. figure:: img/trim_offsets.png
 
-   Offsets of the mismatch samples at ss and ff. Run of 5e0b16b, extracted core with the schematic sampler and latch and the co-simulated trim logic.
+   Offsets of the mismatch samples at ss and ff. Run of 8222fcc, extracted core with the schematic sampler and latch and the co-simulated trim logic.
 
 Model against transistors
 -------------------------
@@ -944,8 +1174,8 @@ agreement is 2 mV, and the stretch limit on INL is 0.05%.
    * - tt
      - 150
      - 0.949225
-     - 0.949148
-     - 0.077
+     - 0.949147
+     - 0.078
    * - tt
      - 250
      - 1.348496
@@ -1004,7 +1234,7 @@ agreement is 2 mV, and the stretch limit on INL is 0.05%.
 
 .. figure:: img/model_agreement.png
 
-   Model less transistors at each step, and the model's deviation from its end-point line over the span. Run of 5e0b16b, model against transistors (extracted core and schematic sampler).
+   Model less transistors at each step, and the model's deviation from its end-point line over the span. Run of 8222fcc, model against transistors (extracted core and schematic sampler).
 
 Core layout
 -----------
@@ -1013,5 +1243,5 @@ The core (op-amp, bias and trim DAC) is drawn by layout/kaycol_core.tcl in Magic
 
 .. figure:: img/kaycol_core_layout.png
 
-   Layout of the core as extracted in the run of 5e0b16b.
+   Layout of the core as extracted in the run of 8222fcc.
 

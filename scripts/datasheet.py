@@ -621,14 +621,13 @@ def read_conversions(spec):
     found = {}
     for corner in CORNERS:
         points = []
-        rows = spec / "convert" / f"{corner}_mode_1.0" / "conv_rows.txt"
-        if rows.is_file():
-            values = read_prints(rows, ["step1", "step2", "result1", "result2"])
-            points += [(1e3 * values[f"step{row}"], values[f"result{row}"]) for row in (1, 2)]
-        for signal in ("0.0", "1.0"):
-            log = spec / "adc" / f"{corner}_signal_{signal}" / "run.log"
-            if log.is_file():
-                values = read_prints(log, ["column_step_mv", "result"])
+        for folder in sorted((spec / "convert").glob(f"{corner}_mode_1*")):
+            if "sample" not in folder.name and (folder / "conv_rows.txt").is_file():
+                values = read_prints(folder / "conv_rows.txt", ["step1", "step2", "result1", "result2"])
+                points += [(1e3 * values[f"step{row}"], values[f"result{row}"]) for row in (1, 2)]
+        for folder in sorted((spec / "adc").glob(f"{corner}_signal_*")):
+            if (folder / "run.log").is_file():
+                values = read_prints(folder / "run.log", ["column_step_mv", "result"])
                 points.append((values["column_step_mv"], values["result"]))
         if points:
             found[corner] = sorted(points)
@@ -770,7 +769,7 @@ def write(output, images, run, signoff, model=None):
     """The page: run names the sign-off runs' commit and source, signoff holds their tables and records."""
     drawn = signoff["drawn"]
     core = "extracted core" if drawn else "schematic core"
-    front = ("the extracted core (capacitance only) with the schematic pixel, column load, sampler and latch" if drawn
+    front = ("the extracted core (capacitance only) with the schematic pixel, column load, sampler, latch and comparator" if drawn
              else "the schematic with estimated wire loads")
     lines = [
         "KAYCOL datasheet",
@@ -825,7 +824,7 @@ def write(output, images, run, signoff, model=None):
         ["1.6 to 2.24 us", "reset conversion, 64 counts, counting down"],
         ["2.45 us", "TX pulses for 200 ns"],
         ["4.0 to 14.24 us", "signal conversion, 1,024 counts, counting up"],
-        ["14.5 us", "next row; the result is held until then and on to the next row's end"],
+        ["14.5 us", "next row; DATA holds the result until the next signal conversion ends"],
     ])
     lines += ["The table gives the conversion's rows at each corner, the worst value where a row is run at",
               "several settings. The DNL and INL come from the model over every code, with the comparator's",
