@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -43,6 +44,20 @@ def deck_body(path):
     return body
 
 
+def local_cosim(line, folder):
+    """A d_cosim line with its compiled logic copied into the run folder under a lower-case name.
+
+    ngspice lowers the case of the deck's text, so a path with capitals would not be found.
+    """
+    match = re.search(r'sim_args=\["([^"]+)"\]', line)
+    if not match or not Path(match.group(1)).is_file():
+        return line
+    source = Path(match.group(1))
+    target = Path(folder) / f"cosim_{source.stem.lower()}.vvp"
+    shutil.copyfile(source, target)
+    return line.replace(match.group(1), f"./{target.name}")
+
+
 def read_values(text):
     """Name = value lines of a log; later lines win, as ngspice's do."""
     values = {}
@@ -75,7 +90,8 @@ def run_deck(deck, folder, name, header, netlist, parameters=None):
     run = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     lines = [f"* {name}, model parameter run", f".include {header}", f".include {netlist}"]
-    run.write_text("\n".join(lines + with_parameters(deck_body(deck), parameters or {})) + "\n")
+    body = [local_cosim(line, folder) for line in with_parameters(deck_body(deck), parameters or {})]
+    run.write_text("\n".join(lines + body) + "\n")
     print(f"model: running {deck} as {run}", flush=True)
     result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
