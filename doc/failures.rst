@@ -256,3 +256,7 @@ Conversion
   at ff. A row that pulses TX pulls FD back below VDDPIX, but that row carries the bench pixel's
   dark step. The row stays open in `signoff/pending`; a pixel whose reset level stays below
   VDDPIX (a lower RSTB swing or a smaller reset device) is the fix still to be tried.
+- The model bench's conversion deck failed in a clean clone whose folder name has capitals:
+  ngspice lowers the case of the deck's text, so the d_cosim path to the compiled counter was not
+  found. The bench now copies the compiled logic into its run folder under a lower-case name, as
+  signoff does for its own decks.

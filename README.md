@@ -46,11 +46,15 @@ bench's 30-minute limit, so the whole-channel gain at tt, the power and the logi
 the channel bench at tt run again on commit fc85471, whose only change is that deck's solver (KLU,
 2.4 times faster). Two fault entries were not judged in that run, and were mended after it: the
 conversion bench now gives adc_gain from the counter when the comparator gives no edge, and the
-counter fault's entry on adc_zero stands in `signoff/pending` while adc_zero is open. The clean-clone
-run of `bash .ci/run` on the commit that carries this README is the record of the sign-off, and
-`signoff/kaycol_core.toml` ends in `SIGNOFF PASS` there. `signoff/kaycol.toml` and
-`signoff/kaycol_crossings.toml` end in `SIGNOFF OPEN`: one conversion row is missed at ff, and two
-rows at one crossing, as described below, and they stand in `signoff/pending`. Seven planted
+counter fault's entry on adc_zero stands in `signoff/pending` while adc_zero is open. A clean-clone
+run of `bash .ci/run` on fd448bc ended `signoff/kaycol_core.toml` in `SIGNOFF PASS` and
+`signoff/kaycol_crossings.toml` in `SIGNOFF OPEN` (the two crossing rows below), with the same
+figures as above, but the model bench failed there: ngspice lowers the case of a deck's text, and
+the model bench's conversion deck named the compiled counter by the clone's path, which has
+capitals. The bench now copies it into its run folder under a lower-case name (d0e5222); that
+commit has not been through a clean-clone run. `signoff/kaycol.toml` is expected to end in
+`SIGNOFF OPEN`: one conversion row is missed at ff, and two rows at one crossing, as described
+below, and they stand in `signoff/pending`. Seven planted
 faults are run as ten entries, and each entry catches its fault except the counter fault's entry
 on adc_zero, which stands in the pending list while adc_zero is open (its entry on the counter
 bench catches it). Every row
