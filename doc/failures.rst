@@ -260,3 +260,10 @@ Conversion
   ngspice lowers the case of the deck's text, so the d_cosim path to the compiled counter was not
   found. The bench now copies the compiled logic into its run folder under a lower-case name, as
   signoff does for its own decks.
+- Signed-off rows that lost margin with the converter: the gain-4 and reset-phase margins fell by
+  0.3 to 0.6 degrees (53.8 degrees at worst against 45, ff, 1.98 V, -40 C), because the
+  comparator's coupling capacitor puts about 0.14 pF on OUT beside the 2 pF; and the logic's
+  setup slack fell from 21.65 to 1.05 ns, because the column logic's worst path is now on the
+  10 ns conversion clock (RUN into the counter's clock gate at the slow corner). The worst offset
+  after trim moved from 0.351 to 0.447 mV only because the mismatch samples now also draw the
+  comparator's devices, which changes every sample's draw.
