@@ -52,6 +52,9 @@ PSRR_ROWS = [("psrr_vdd_10k", "VDD, 10 kHz"), ("psrr_vdd_1meg", "VDD, 1 MHz"),
 PSRR_CDS_ROWS = [("psrr_cds_vdd_10k", "VDD, 10 kHz"), ("psrr_cds_vdd_1meg", "VDD, 1 MHz"),
                  ("psrr_cds_vddpix_10k", "VDDPIX, 10 kHz"), ("psrr_cds_vddpix_1meg", "VDDPIX, 1 MHz")]
 PIXEL_ROWS = [("pixel_dark_step", "Column step of a dark row (mV)")]
+# Qualify the loop margins: the loop bench drives the column from a source
+LOOP_ROWS = ("phase_margin", "reset_phase_margin", "gain1_phase_margin")
+SOURCE_DRIVEN = ", column driven by a bench source through the column wire, not the pixel"
 # The channel bench holds its row until 20 us after TX
 # The channel bench's row plotted from its start, and its run's end after that start
 ROW_US = 22.6
@@ -127,7 +130,8 @@ def limits(*files):
             bound.append(f"at least {row['min']:g}")
         if "max" in row:
             bound.append(f"at most {row['max']:g}")
-        found[row["name"]] = (row.get("about", row["name"]), ", ".join(bound) or "printed", row.get("unit", ""),
+        about = row.get("about", row["name"]) + (SOURCE_DRIVEN if row["name"] in LOOP_ROWS else "")
+        found[row["name"]] = (about, ", ".join(bound) or "printed", row.get("unit", ""),
                               row.get("stretch", False), row.get("corners"))
     return found
 
@@ -895,7 +899,9 @@ def write(output, images, run, signoff, model=None):
     # Describe each curve
     heading(lines, "Loop gain")
     lines += ["The loop is broken at the core's OUT port, in the amplify phase (gain 4) and in the reset phase (unity",
-              "feedback), each with 2 pF on OUT.", ""]
+              "feedback), each with 2 pF on OUT. The loop bench drives the column from a bench source through the column",
+              "wire, not from the selected pixel. With the pixel's source follower on the column, Cs's bottom plate is held",
+              "less firmly at the crossover and the margins are lower, most in the reset phase and the gain-1 loop.", ""]
     figure_lines(lines, images["loop"], f"Loop gain at tt, ss and ff. Run of {run}, {core} with the schematic sampler.")
 
     heading(lines, "Tracking of the nulling device")

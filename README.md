@@ -70,8 +70,8 @@ greatest. `doc/datasheet.rst` has the same runs in full, with their curves.
 | Whole-channel CDS gain, with calibration | 3.96 to 4.04 | 3.991 | 3.991 | 3.991 |
 | Channel power, latch at 10 MHz, converter and column logic included (uW) | at most 470 | 284.8 | | |
 | Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 0.925 | 1.051 | 0.837 |
-| Phase margin, gain-4 loop, 2 pF and the comparator (deg) | at least 55 | 106.1 | 112.1 | 104.1 |
-| Phase margin, unity-feedback reset phase, 2 pF and the comparator (deg) | at least 45 | 66.5 | 74.9 | 60.2 |
+| Phase margin, gain-4 loop, 2 pF and the comparator, column from a bench source (deg) | at least 55 | 106.1 | 112.1 | 104.1 |
+| Phase margin, unity-feedback reset phase, 2 pF and the comparator, column from a bench source (deg) | at least 45 | 66.5 | 74.9 | 60.2 |
 | Closed-loop gain | 3.96 to 4.04 | 3.992 | 3.993 | 3.991 |
 | Read noise at the column, estimate from .noise plus kT/C (uV rms) | at most 400 | 299 | 260 | 336 |
 | Op-amp offset in the loop after trim (mV) | at most 1 | | 0.021 to 0.277 | 0.031 to 0.447 |
@@ -102,7 +102,7 @@ greatest. `doc/datasheet.rst` has the same runs in full, with their curves.
 | Gain-1 whole-channel CDS gain, 0.8 V pixel step, with calibration | 0.99 to 1.01 | 0.9994 | 0.9994 | 0.9994 |
 | Gain-1 settling to 1 mV after a 0.8 V pixel step (us) | at most 1.5 | 0.833 | 1.014 | 0.706 |
 | Change of OUT from 2 to 12 us after TX, gain 4 and gain 1 (mV) | at most 0.25 | 0.046 and 0.010 | 0.039 and 0.009 | 0.135 and 0.030 |
-| Gain-1 phase margin, 2 pF, OUT at VCM to VCM + 0.8 V (deg) | at least 55 | 91.8 | 94.1 | 85.6 |
+| Gain-1 phase margin, 2 pF, OUT at VCM to VCM + 0.8 V, column from a bench source (deg) | at least 55 | 91.8 | 94.1 | 85.6 |
 | Gain-1 first row after a change from gain 4 | 0.99 to 1.01 | 0.9993 | | |
 | Gain-1 read noise, estimate (uV rms, stretch) | at most 400 | 429, missed | 363 | 485, missed |
 | Gain-1 gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00023 | 0.00024 |
@@ -163,8 +163,8 @@ offsets of 8222fcc come from another draw than those of 5e0b16b.
 | Channel power (uW) | at most 470 | 159.8 | 284.8 | 185.2 |
 | Settling, three corners (us) | at most 1.5 | 1.051 | 1.051 | 0.449 |
 | Settling, crossings (us) | at most 1.5 | 1.803, missed | 1.705, missed | -0.205 |
-| Phase margin, gain-4 loop (deg) | at least 55 | 102.9 | 102.4 | 47.4 |
-| Phase margin, reset phase (deg) | at least 45 | 54.1 | 53.8 | 8.8 |
+| Phase margin, gain-4 loop, column from a bench source (deg) | at least 55 | 102.9 | 102.4 | 47.4 |
+| Phase margin, reset phase, column from a bench source (deg) | at least 45 | 54.1 | 53.8 | 8.8 |
 | Closed-loop gain | 3.96 to 4.04 | 3.991 | 3.991 | 0.031 |
 | Read noise (uV rms, estimate) | at most 400 | 341 | 338 | 62 |
 | Offset after trim (mV) | at most 1 | 0.351 | 0.447 | 0.553 |
@@ -195,8 +195,8 @@ rows at the same limits. Their worst figures are below.
 | Whole-channel CDS gain | 3.989 | ss, 1.62 V, 3.0 V, 85 C, high passives |
 | Settling (us) | 1.705, missed | ss, 1.62 V, 3.0 V, 85 C, high passives |
 | Change of OUT from 2 to 12 us after TX (mV) | 0.427, missed | ss, 1.62 V, 3.0 V, 85 C, high passives, gain 4 |
-| Phase margin, gain-4 loop (deg) | 102.4 | ff, 1.98 V, 3.6 V, -40 C, low passives |
-| Phase margin, reset phase (deg) | 53.8 | ff, 1.98 V, 3.6 V, -40 C, low passives |
+| Phase margin, gain-4 loop, column from a bench source (deg) | 102.4 | ff, 1.98 V, 3.6 V, -40 C, low passives |
+| Phase margin, reset phase, column from a bench source (deg) | 53.8 | ff, 1.98 V, 3.6 V, -40 C, low passives |
 | Closed-loop gain | 3.991 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 | Read noise (uV rms, estimate) | 338 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 | Trim DAC range (mV) | 15.58 | ff, 1.98 V, 3.6 V, -40 C, low passives |
@@ -205,7 +205,7 @@ rows at the same limits. Their worst figures are below.
 | Calibration decision error (uV) | 12.0 | ff, 1.98 V, 3.0 V, 85 C, high passives |
 | Gain-1 closed-loop gain | 0.9993 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 | Gain-1 settling (us) | 1.017 | ff, 1.98 V, 3.0 V, 85 C, high passives |
-| Gain-1 phase margin (deg) | 76.7 | ss, 1.62 V, 3.0 V, -40 C, low passives, OUT at VCM |
+| Gain-1 phase margin, column from a bench source (deg) | 76.7 | ss, 1.62 V, 3.0 V, -40 C, low passives, OUT at VCM |
 | Column load compliance (V) | 0.402 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 
 The core's layout (`signoff/kaycol_core.toml`) passes DRC (the kit's KLayout deck and Magic's full
@@ -267,8 +267,16 @@ allow 300 us before the first row. The calibration covers this.
 In a row, SEL and RSTB are active and Srst is closed. RSTB releases at 1.0 us, Srst opens at
 1.55 us, and TX pulses for 200 ns at 1.6 us. OUT is valid 1.5 us after the TX rising edge, at
 VCM + 4 (Vreset - Vsignal) at a gain of 4 and VCM + (Vreset - Vsignal) at a gain of 1.
-OUT then holds that value for the rest of the row. The benches take their settled figures 20 us
-after TX, where OUT has stopped, and hold the settling time against that value.
+OUT then holds that value for the rest of the row. The gain benches take their figures over one
+strobe period 20 us after TX. The settle bench takes its final value over the last strobe period
+before 22 us after TX and holds the settling time against that value. OUT has stopped there at
+the three corners, but not at ss, 1.62 V, 3.0 V, 85 C, where the bench pixel's FD leakage still
+moves it, so that instant sets the settling figure there.
+
+On the benches TX also pulses for 200 ns at 0.2 us while RSTB is low, to reset the bench
+photodiode. The table's photodiode charges give the largest steps after that pulse. A photodiode
+held in reset for longer, with TX high, starts at FD's level, keeps part of the charge and gives a
+smaller step for the same charge.
 
 | Level | Gain 4 | Gain 1 |
 |---|---|---|
