@@ -1,6 +1,9 @@
 * Row timing of the pixel and the column switch
 * TX pulses once in reset to empty the photodiode, then transfers at 1.6 us
-vsel sel_src 0 {vddpix}
+* SEL high from the operating point, or with selidle = 1 low until the row starts (an idle column)
+.param selidle = 0
+.param vselidle = {selidle > 0.5 ? 0 : vddpix}
+vsel sel_src 0 pwl(0 {vselidle} {trow} {vselidle} {trow + 2n} {vddpix})
 rsel sel_src sel 200
 vrstb rstb_src 0 pwl(0 0 {trow + 1u} 0 {trow + 1u + 2n} {vddpix})
 rrstb rstb_src rstb 200
