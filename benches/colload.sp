@@ -19,13 +19,13 @@ xpix vddpix 0 pd tx rstb sel pix kaycol_pixel
 
 * Core as a follower, its bias copy into the pixel's column load
 xcore vdd 0 vcm out out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
-xload col ibcol 0 kaycol_colload
+xload col ibcol vddpix 0 kaycol_colload
 
 * Second core and load with the column forced
 * IBCOL feeds one reference diode, so the swept load gets a core of its own.
 xcore_swept vdd 0 vcm out_swept out_swept cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol_swept ibcmp_swept kaycol_core
 vbias ibcol_swept ibcol_load 0
-xload_swept col_swept ibcol_load 0 kaycol_colload
+xload_swept col_swept ibcol_load vddpix 0 kaycol_colload
 vforce force 0 pwl(0 {vddpix - 1.6} 1 {vddpix - 1.6})
 vcolumn force col_swept 0
 

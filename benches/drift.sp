@@ -29,7 +29,7 @@ rclk clk_src clk 200
 xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
 xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
 xlatch vdd 0 clk out vref q qb kaycol_latch
-xsink colsink ibcol 0 kaycol_colload
+xsink colsink ibcol vddpix 0 kaycol_colload
 vsink colsink 0 {vddpix - 1.6}
 
 .control

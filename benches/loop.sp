@@ -27,7 +27,7 @@ xlatch vdd 0 clk out vref q qb kaycol_latch
 
 * Comparator on OUT in auto-zero, its coupling capacitor beside the 2 pF
 xcomp vdd 0 out ramp az ibcmp cmp kaycol_sscomp
-xload colsink ibcol 0 kaycol_colload
+xload colsink ibcol vddpix 0 kaycol_colload
 vsink colsink 0 {vcolumn}
 
 * Close OUT to INN at DC only, opened for the calibration trial

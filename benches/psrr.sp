@@ -19,7 +19,7 @@ vclk clk 0 0
 * Pixel, column sink, sampler, core and latch
 xpix vddpix 0 pd tx rstb sel pix kaycol_pixel
 xpd pd 0 kaycol_photodiode
-xload col ibcol 0 kaycol_colload
+xload col ibcol vddpix 0 kaycol_colload
 xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
 xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
 xlatch vdd 0 clk out vref q qb kaycol_latch

@@ -5,8 +5,9 @@
 .csparam trampc = {tramp}
 .csparam tendc = {tend}
 
-* Supply ramps from zero over 10 us
+* Supplies ramp from zero over 10 us
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vddpix vddpix 0 pwl(0 0 {tramp} {vddpix})
 vvcm vcm_src 0 0.35
 rvcm vcm_src vcm 1k
 
@@ -14,7 +15,7 @@ rvcm vcm_src vcm 1k
 xcore vdd 0 vcm out out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
 cload out 0 2p
 vsense ibcol ibcol_load 0
-xload col ibcol_load 0 kaycol_colload
+xload col ibcol_load vddpix 0 kaycol_colload
 vcol col_src 0 {vddpix - 1.6}
 rcol col_src col 2k
 

@@ -43,7 +43,7 @@ rclk clkcal clk 200
 xsamp vdd vddpix 0 col inn out vcm scol scolb srst cal gain kaycol_sampler
 xcore vdd 0 vcm inn out cal s1 s2 s3 s4 s5 s6 s7 b0 b1 b2 ibcol ibcmp kaycol_core
 xlatch vdd 0 clk out vref q qb kaycol_latch
-xsink colsink ibcol 0 kaycol_colload
+xsink colsink ibcol vddpix 0 kaycol_colload
 vsink colsink 0 {vddpix - 1.6}
 xlogic clk rstn start q ls1 ls2 ls3 ls4 ls5 ls6 ls7 lb0 lb1 lb2 lcal done vdd 0 kaycol_trimlogic_cosim
 

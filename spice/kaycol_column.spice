@@ -3,7 +3,7 @@
 + S1 S2 S3 S4 S5 S6 S7 B0 B1 B2 Q OUT GAIN RAMP AZ CMP
 
 * Column sink on the bias copy
-xload COL IBCOL VSS kaycol_colload
+xload COL IBCOL VDDPIX VSS kaycol_colload
 
 * CDS stage with the calibration switch on CAL
 xsamp VDD VDDPIX VSS COL INN OUT VCM SCOL SCOLB SRST CAL GAIN kaycol_sampler

@@ -14,7 +14,7 @@
 * Supplies and bias copy into the column sink
 vdd vdd 0 {vdd}
 vddpix vddpix 0 {vddpix}
-xload colsink ibcol 0 kaycol_colload
+xload colsink ibcol vddpix 0 kaycol_colload
 vsink colsink 0 {vcolumn}
 
 * Drive one column step a readout
