@@ -8,7 +8,7 @@ power-up, trims the op-amp's offset. The rows that name a gain of 1 or the gain-
 and the gain-1 phase margin is taken with OUT at VCM, VCM + 0.4 V and VCM + 0.8 V, so it shows a range.
 
 This page is written by scripts/datasheet.py on 2026-12-26 from the sign-off runs of
-8222fcc on signoff/kaycol.toml, signoff/kaycol_crossings.toml and signoff/kaycol_core.toml.
+b520395 on signoff/kaycol.toml, signoff/kaycol_crossings.toml and signoff/kaycol_core.toml.
 The channel's benches simulate the extracted core (capacitance only) with the schematic pixel, column load, sampler, latch and comparator.
 The From column of each table and the caption of each figure say what a figure was simulated on.
 A range gives the least and greatest of the mismatch samples. A blank cell is a corner at which the row
@@ -32,39 +32,39 @@ Specification rows
    * - Whole-channel CDS gain, typical corner
      - at least 3.96, at most 4.04
      - 
-     - no value
+     - 3.991
      - 
      - 
-     - no value in this run
+     - extracted core, schematic front end
    * - Whole-channel CDS gain
      - at least 3.96, at most 4.04
      - 
-     - no value
-     - no value
-     - no value
-     - no value in this run
+     - 3.991
+     - 3.991
+     - 3.991
+     - extracted core, schematic front end
    * - Channel power, latch clocked at 10 MHz
      - at most 470
      - uW
-     - no value
+     - 284.8
      - 
      - 
-     - no value in this run
+     - extracted core, schematic front end
    * - Settling to 1 mV after a 0.25 V pixel step
      - at most 1.5
      - us
-     - 0.9246
-     - 1.051
-     - 0.8371
+     - 0.918
+     - 1.048
+     - 0.8316
      - extracted core, schematic front end
-   * - Phase margin, gain-4 loop, 2 pF load
+   * - Phase margin, gain-4 loop, 2 pF load, column driven by a bench source through the column wire, not the pixel
      - at least 55
      - deg
      - 106.1
      - 112.1
      - 104.1
      - extracted core, schematic front end
-   * - Phase margin, unity-feedback reset phase, 2 pF load
+   * - Phase margin, unity-feedback reset phase, 2 pF load, column driven by a bench source through the column wire, not the pixel
      - at least 45
      - deg
      - 66.46
@@ -81,9 +81,9 @@ Specification rows
    * - Read noise at the column line (estimate from .noise plus kT/C)
      - at most 400
      - uV
-     - 298.7
-     - 259.7
-     - 336.3
+     - 298.1
+     - 259
+     - 335.9
      - extracted core, schematic front end
    * - Op-amp offset in the loop after trim
      - at most 1
@@ -103,7 +103,7 @@ Specification rows
      - printed
      - mV
      - 
-     - 0.05534 to 4.545
+     - 0.0468 to 4.558
      - 0.01227 to 4.623
      - extracted core, schematic front end
    * - Trim DAC range, each polarity, input-referred
@@ -133,20 +133,20 @@ Specification rows
      - 0.0787
      - 0.0168
      - 0.0714
-     - extracted core, schematic front end
+     - extracted core, schematic front end, model bench run apart
    * - INL over a 0.8 V output span, on the model (stretch)
      - at most 0.05
      - %
      - 0.00352
      - 0.0021
      - 0.00535
-     - extracted core, schematic front end
+     - extracted core, schematic front end, model bench run apart
    * - Gain mismatch, sigma over mean (stretch)
      - at most 0.001
      - 
      - 
      - 0.0003107
-     - 0.0003138
+     - 0.0003136
      - extracted core, schematic front end
    * - Self-checking bench failures
      - at most 0
@@ -187,7 +187,7 @@ Specification rows
      - printed
      - mV
      - 
-     - 2.119
+     - 2.12
      - 2.162
      - extracted core, schematic front end
    * - Closed-loop gain at a gain of 1, 0.64 V column step
@@ -207,18 +207,25 @@ Specification rows
    * - Settling to 1 mV after a 0.8 V pixel step at a gain of 1
      - at most 1.5
      - us
-     - 0.833
-     - 1.014
-     - 0.7058
+     - 0.8351
+     - 1.017
+     - 0.7062
+     - extracted core, schematic front end
+   * - Settling to 1 mV after a 0.25 V pixel step in the first row after an idle column, SEL low until the row starts
+     - at most 1.5
+     - us
+     - 0.9079
+     - 1.029
+     - 0.8096
      - extracted core, schematic front end
    * - Largest change of OUT between 2 and 12 us after TX, strobe-period averages, both gains
      - at most 0.25
      - mV
-     - 0.01024 to 0.04551
-     - 0.009441 to 0.03947
-     - 0.0299 to 0.1347
+     - 0.00403 to 0.02191
+     - 0.004178 to 0.02164
+     - 0.02232 to 0.1035
      - extracted core, schematic front end
-   * - Phase margin, gain-1 loop, 2 pF load, OUT at VCM, VCM + 0.4 V and VCM + 0.8 V
+   * - Phase margin, gain-1 loop, 2 pF load, OUT at VCM, VCM + 0.4 V and VCM + 0.8 V, column driven by a bench source through the column wire, not the pixel
      - at least 55
      - deg
      - 91.85 to 92.33
@@ -235,9 +242,9 @@ Specification rows
    * - Read noise at the column line at a gain of 1 (estimate from .noise plus kT/C) (stretch)
      - at most 400
      - uV
-     - 429.3
-     - 363.1
-     - 484.7
+     - 429
+     - 362.6
+     - 484.4
      - extracted core, schematic front end
    * - Gain mismatch at a gain of 1, sigma over mean (stretch)
      - at most 0.001
@@ -249,9 +256,9 @@ Specification rows
    * - Change of a dark row's CDS step on OUT after a 0.25 V row of another pixel on the column
      - at most 0.25
      - mV
-     - 0.0048
-     - 0.0067
-     - 0.0037
+     - 0.0044
+     - 0.007
+     - 0.0026
      - extracted core, schematic front end
    * - Op-amp DC gain into 2 pF
      - at least 70
@@ -277,44 +284,44 @@ Specification rows
    * - Gain from VDD to OUT at 10 kHz, amplify phase (stretch)
      - printed
      - dB
-     - -29.66
-     - -31
-     - -27.47
+     - -38.05
+     - -39.19
+     - -35.92
      - extracted core, schematic front end
    * - Gain from VDD to OUT at 1 MHz, amplify phase (stretch)
      - printed
      - dB
-     - -44.45
-     - -47.04
-     - -49.89
+     - -45.97
+     - -46.37
+     - -51.67
      - extracted core, schematic front end
    * - Gain from VDDPIX to OUT at 10 kHz, amplify phase (stretch)
      - printed
      - dB
-     - -1.828
-     - -2.416
-     - -1.136
+     - -1.827
+     - -2.415
+     - -1.135
      - extracted core, schematic front end
    * - Gain from VDDPIX to OUT at 1 MHz, amplify phase (stretch)
      - printed
      - dB
-     - -3.715
-     - -4.925
-     - -2.555
+     - -3.719
+     - -4.926
+     - -2.561
      - extracted core, schematic front end
    * - Gain from VDD to the CDS difference at 10 kHz (stretch)
      - printed
      - dB
-     - -49.89
-     - -51.23
-     - -47.7
+     - -58.28
+     - -59.42
+     - -56.15
      - extracted core, schematic front end
    * - Gain from VDD to the CDS difference at 1 MHz (stretch)
      - printed
      - dB
-     - -38.54
-     - -41.12
-     - -43.97
+     - -40.06
+     - -40.45
+     - -45.76
      - extracted core, schematic front end
    * - Gain from VDDPIX to the CDS difference at 10 kHz (stretch)
      - printed
@@ -326,15 +333,15 @@ Specification rows
    * - Gain from VDDPIX to the CDS difference at 1 MHz (stretch)
      - printed
      - dB
-     - 2.198
-     - 0.9879
-     - 3.358
+     - 2.194
+     - 0.9874
+     - 3.352
      - extracted core, schematic front end
    * - Column step of a dark row of the bench pixel, its junction photodiode charged through TX (stretch)
      - printed
      - mV
-     - 4.915
-     - 4.009
+     - 4.916
+     - 4.005
      - 15.31
      - extracted core, schematic front end
    * - Largest trimmed offset at -40 and 85 C, code found at 27 C (stretch)
@@ -347,14 +354,14 @@ Specification rows
    * - Column current within 2% of its reset-level value down to this column level, column load alone
      - at most 0.65
      - V
-     - 0.3305
-     - 0.3
-     - 0.4158
+     - 0.4639
+     - 0.3414
+     - 0.5935
      - extracted core, schematic front end
    * - Counts a volt at the column from 0.05 and 0.25 V steps, against Cs/Cf over the count size
      - at least 0.99, at most 1.01
      - 
-     - 0.9991
+     - 0.999
      - 0.9977
      - 0.9977
      - extracted core, schematic front end
@@ -369,48 +376,48 @@ Specification rows
      - at most 0.3
      - counts
      - 
-     - 0.07646
-     - 0.007622
+     - 0.03882
+     - 0.006467
      - extracted core, schematic front end
    * - Comparator delay at the ramp's slope, signal conversion against reset conversion
      - at most 1
      - counts
-     - 0.0304 to 0.0728
-     - 0.064 to 0.0888
-     - 0.0032 to 0.0194
+     - 0.0325 to 0.0726
+     - 0.0614 to 0.0882
+     - 0.0016 to 0.007
      - extracted core, schematic front end
    * - Read noise of the converted result at the column (estimate from .noise plus quantisation)
      - at most 400
      - uV
-     - 271.5
-     - 233.4
-     - 321.6
+     - 270.4
+     - 232.4
+     - 320.1
      - extracted core, schematic front end
    * - Result's change with 10 mV of VDD ripple at 10 kHz, worst of four phases (stretch)
      - printed
      - counts
-     - 0.027 to 0.1839
+     - 0.0171 to 0.1037
      - 
      - 
      - extracted core, schematic front end
    * - Result's change with 10 mV of VDD ripple at 1 MHz, worst of four phases (stretch)
      - printed
      - counts
-     - 0.1263 to 0.2819
+     - 0.1048 to 0.1568
      - 
      - 
      - extracted core, schematic front end
    * - Result's change with 10 mV of VDDPIX ripple at 10 kHz, worst of four phases (stretch)
      - printed
      - counts
-     - 1.061 to 4.902
+     - 1.06 to 4.904
      - 
      - 
      - extracted core, schematic front end
    * - Result's change with 10 mV of VDDPIX ripple at 1 MHz, worst of four phases (stretch)
      - printed
      - counts
-     - 4.485 to 8.438
+     - 4.467 to 8.443
      - 
      - 
      - extracted core, schematic front end
@@ -420,14 +427,14 @@ Specification rows
      - 0.00024
      - 0.00013
      - 0.00038
-     - extracted core, schematic front end
+     - extracted core, schematic front end, model bench run apart
    * - INL of the model's conversion over every code, end-point line
      - at most 1
      - counts
      - 0.02164
      - 0.0086
      - 0.03664
-     - extracted core, schematic front end
+     - extracted core, schematic front end, model bench run apart
    * - Wrong comparator decisions after auto-zero, the ramp stopped 1 count either side of the trip, OUT stepped by 0 and 1.0 V
      - at most 0
      - 
@@ -441,14 +448,14 @@ Specification rows
      - 3.993
      - 3.993
      - 3.991
-     - extracted core, schematic front end
+     - extracted core, schematic front end, model bench run apart
    * - Model CDS gain at a gain of 1, 0.8 V step
      - at least 0.99, at most 1.01
      - 
      - 0.9994
      - 0.9995
      - 0.9993
-     - extracted core, schematic front end
+     - extracted core, schematic front end, model bench run apart
    * - Failures of the counter bench around the comparator model
      - at most 0
      - 
@@ -480,10 +487,10 @@ Specification rows
    * - Trim logic power through a row, clock gated
      - at most 5
      - uW
-     - no value
+     - 0.1346
      - 
      - 
-     - no value in this run
+     - extracted core, schematic front end
    * - Trim DAC range, each polarity, at least 5 sigma of the offset before trim
      - at least 15
      - mV
@@ -498,8 +505,6 @@ Specification rows
      - 15.77
      - 1.644
      - extracted core, schematic front end
-
-These rows have no value in this run: Whole-channel CDS gain, typical corner; Whole-channel CDS gain; Channel power, latch clocked at 10 MHz; Trim logic power through a row, clock gated.
 
 Crossings
 ---------
@@ -531,13 +536,13 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Settling to 1 mV after a 0.25 V pixel step
      - at most 1.5
      - us
-     - 1.704
-     - 0.8405
-     - 0.7248
-     - 0.7145
-     - 1.207
+     - 1.604
+     - 0.8357
+     - 0.7185
+     - 0.71
+     - 1.206
      - extracted core, schematic front end
-   * - Phase margin, gain-4 loop, 2 pF load
+   * - Phase margin, gain-4 loop, 2 pF load, column driven by a bench source through the column wire, not the pixel
      - at least 55
      - deg
      - 111.9
@@ -546,7 +551,7 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
      - 117.6
      - 104.8
      - extracted core, schematic front end
-   * - Phase margin, unity-feedback reset phase, 2 pF load
+   * - Phase margin, unity-feedback reset phase, 2 pF load, column driven by a bench source through the column wire, not the pixel
      - at least 45
      - deg
      - 76.44
@@ -567,11 +572,11 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Read noise at the column line (estimate from .noise plus kT/C)
      - at most 400
      - uV
-     - 318.3
-     - 338.1
-     - 269.4
-     - 286.2
-     - 310.1
+     - 317.8
+     - 337.8
+     - 268.9
+     - 285.4
+     - 309.6
      - extracted core, schematic front end
    * - Trim DAC range, each polarity, input-referred
      - at least 12
@@ -594,12 +599,12 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Bias current within 2% after a 10 us supply ramp
      - at most 5
      - us
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value in this run
+     - 0
+     - 0
+     - 0.00025
+     - 0
+     - 0
+     - extracted core, schematic front end
    * - Closed-loop gain at a gain of 1, 0.64 V column step
      - at least 0.99, at most 1.01
      - 
@@ -612,22 +617,31 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Settling to 1 mV after a 0.8 V pixel step at a gain of 1
      - at most 1.5
      - us
-     - 1.014
-     - 0.7051
-     - 0.7038
-     - 0.6418
-     - 1.017
+     - 1.016
+     - 0.7057
+     - 0.7044
+     - 0.6435
+     - 1.019
+     - extracted core, schematic front end
+   * - Settling to 1 mV after a 0.25 V pixel step in the first row after an idle column, SEL low until the row starts
+     - at most 1.5
+     - us
+     - 1.405
+     - 0.8126
+     - 0.7075
+     - 0.7031
+     - 1.165
      - extracted core, schematic front end
    * - Largest change of OUT between 2 and 12 us after TX, strobe-period averages, both gains
      - at most 0.25
      - mV
-     - 0.1095 to 0.4267
-     - 0.02959 to 0.1244
-     - 0.01193 to 0.05281
-     - 0.01193 to 0.04846
-     - 0.02095 to 0.1028
+     - 0.1044 to 0.4084
+     - 0.02241 to 0.09711
+     - 0.004444 to 0.02402
+     - 0.003712 to 0.01981
+     - 0.01629 to 0.08526
      - extracted core, schematic front end
-   * - Phase margin, gain-1 loop, 2 pF load, OUT at VCM, VCM + 0.4 V and VCM + 0.8 V
+   * - Phase margin, gain-1 loop, 2 pF load, OUT at VCM, VCM + 0.4 V and VCM + 0.8 V, column driven by a bench source through the column wire, not the pixel
      - at least 55
      - deg
      - 94.39 to 96.19
@@ -639,11 +653,11 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
    * - Column current within 2% of its reset-level value down to this column level, column load alone
      - at most 0.65
      - V
-     - 0.3619
-     - 0.4023
-     - 0.3
-     - 0.3
-     - 0.3579
+     - 0.5173
+     - 0.5732
+     - 0.394
+     - 0.3785
+     - 0.5293
      - extracted core, schematic front end
    * - Trim DAC range, each polarity, at least 5 sigma of the offset before trim
      - at least 15
@@ -663,8 +677,6 @@ ss, 1.62 V, 3.0 V, 85 C, high passives; ff, 1.62 V, 3.0 V, 85 C, low passives; f
      - 4.326
      - 11.98
      - extracted core, schematic front end
-
-These rows have no value in this run: Bias current within 2% after a 10 us supply ramp.
 
 A row missed at a crossing stays open in signoff/pending, with its reason.
 
@@ -737,7 +749,7 @@ counts the comparator and the quantisation of both conversions.
      - ss
      - ff
    * - Gain against Cs/Cf over the count size
-     - 0.9991
+     - 0.999
      - 0.9977
      - 0.9977
    * - Result with TX held low (counts)
@@ -745,17 +757,17 @@ counts the comparator and the quantisation of both conversions.
      - 0
      - 6
    * - Delay skew, signal against reset conversion (counts)
-     - 0.0304 to 0.0728
-     - 0.064 to 0.0888
-     - 0.0032 to 0.0194
+     - 0.0325 to 0.0726
+     - 0.0614 to 0.0882
+     - 0.0016 to 0.007
    * - Fixed-pattern sigma, 20 samples (counts)
      - no value
-     - 0.07646
-     - 0.007622
+     - 0.03882
+     - 0.006467
    * - Read noise at the column, estimate (uV rms)
-     - 271.5
-     - 233.4
-     - 321.6
+     - 270.4
+     - 232.4
+     - 320.1
    * - DNL, model (counts)
      - 0.00024
      - 0.00013
@@ -778,13 +790,13 @@ comparator edges, worst of four ripple phases at zero and full-scale signal, wit
    * - Ripple
      - tt (counts)
    * - VDD, 10 kHz
-     - 0.027 to 0.1839
+     - 0.0171 to 0.1037
    * - VDD, 1 MHz
-     - 0.1263 to 0.2819
+     - 0.1048 to 0.1568
    * - VDDPIX, 10 kHz
-     - 1.061 to 4.902
+     - 1.06 to 4.904
    * - VDDPIX, 1 MHz
-     - 4.485 to 8.438
+     - 4.467 to 8.443
 
 The bench pixel's dark step (see Bench pixel) in counts of the conversion, at a gain of 4:
 
@@ -802,7 +814,7 @@ The bench pixel's dark step (see Bench pixel) in counts of the conversion, at a 
 
 .. figure:: img/conversion.png
 
-   Result against the column step at each corner: the model's transfer over every code and the transistor conversions of the convert and adc benches. Run of 8222fcc, the extracted core (capacitance only) with the schematic pixel, column load, sampler, latch and comparator, and the co-simulated counter.
+   Result against the column step at each corner: the model's transfer over every code and the transistor conversions of the convert and adc benches. Run of b520395, the extracted core (capacitance only) with the schematic pixel, column load, sampler, latch and comparator, and the co-simulated counter.
 
 Op-amp
 ------
@@ -849,21 +861,21 @@ OUT. The first table is the continuous-time gain of the amplify phase.
      - ss
      - ff
    * - VDD, 10 kHz
-     - -29.66
-     - -31
-     - -27.47
+     - -38.05
+     - -39.19
+     - -35.92
    * - VDD, 1 MHz
-     - -44.45
-     - -47.04
-     - -49.89
+     - -45.97
+     - -46.37
+     - -51.67
    * - VDDPIX, 10 kHz
-     - -1.828
-     - -2.416
-     - -1.136
+     - -1.827
+     - -2.415
+     - -1.135
    * - VDDPIX, 1 MHz
-     - -3.715
-     - -4.925
-     - -2.555
+     - -3.719
+     - -4.926
+     - -2.561
 
 The CDS difference weights ripple by 2 sin(pi f T), with T = 1.55 us between Srst opening and
 the reading 1.5 us after TX. The second table is the first times that weight, which is the gain
@@ -877,21 +889,21 @@ from each supply to the CDS result that you read.
      - ss
      - ff
    * - VDD, 10 kHz
-     - -49.89
-     - -51.23
-     - -47.7
+     - -58.28
+     - -59.42
+     - -56.15
    * - VDD, 1 MHz
-     - -38.54
-     - -41.12
-     - -43.97
+     - -40.06
+     - -40.45
+     - -45.76
    * - VDDPIX, 10 kHz
      - -22.06
      - -22.65
      - -21.37
    * - VDDPIX, 1 MHz
-     - 2.198
-     - 0.9879
-     - 3.358
+     - 2.194
+     - 0.9874
+     - 3.352
 
 Bench pixel
 -----------
@@ -910,8 +922,8 @@ bench pixel's own figure, not the column's.
      - ss
      - ff
    * - Column step of a dark row (mV)
-     - 4.915
-     - 4.009
+     - 4.916
+     - 4.005
      - 15.31
 
 Temperature and recalibration
@@ -948,11 +960,13 @@ Loop gain
 ---------
 
 The loop is broken at the core's OUT port, in the amplify phase (gain 4) and in the reset phase (unity
-feedback), each with 2 pF on OUT.
+feedback), each with 2 pF on OUT. The loop bench drives the column from a bench source through the column
+wire, not from the selected pixel. With the pixel's source follower on the column, Cs's bottom plate is held
+less firmly at the crossover and the margins are lower, most in the reset phase and the gain-1 loop.
 
 .. figure:: img/loop_gain.png
 
-   Loop gain at tt, ss and ff. Run of 8222fcc, extracted core with the schematic sampler.
+   Loop gain at tt, ss and ff. Run of b520395, extracted core with the schematic sampler.
 
 Tracking of the nulling device
 ------------------------------
@@ -1004,7 +1018,7 @@ reference capacitor of Cc's size, so it includes the wiring capacitance on NZ.
 
 .. figure:: img/rz_gm7.png
 
-   gm7 and 1/Rz relative to tt, and Rz times gm7, at the corners (left of the line) and the crossings. Run of 8222fcc, extracted core.
+   gm7 and 1/Rz relative to tt, and Rz times gm7, at the corners (left of the line) and the crossings. Run of b520395, extracted core.
 
 Trim DAC
 --------
@@ -1013,7 +1027,7 @@ The offset in the loop is V(OUT) - V(VCM) at each forced code k, with the core a
 
 .. figure:: img/dac_transfer.png
 
-   Trim DAC transfer at tt, ss and ff. Run of 8222fcc, extracted core.
+   Trim DAC transfer at tt, ss and ff. Run of b520395, extracted core.
 
 Row readout
 -----------
@@ -1025,7 +1039,7 @@ counter's share of the power.
 
 .. figure:: img/channel_row.png
 
-   One row with conversion after calibration at tt. Run of 8222fcc, the extracted core (capacitance only) with the schematic pixel, column load, sampler, latch and comparator, and the routed column logic on the kit's standard cells.
+   One row with conversion after calibration at tt. Run of b520395, the extracted core (capacitance only) with the schematic pixel, column load, sampler, latch and comparator, and the routed column logic on the kit's standard cells.
 
 Read noise by device
 --------------------
@@ -1045,57 +1059,57 @@ part of the noise power.
      - ss (uV)
      - ff (uV)
    * - pixel XMSF (nfet_g5v0d10v5)
-     - 127.0 (18%)
-     - 105.1 (16%)
-     - 147.2 (19%)
+     - 126.9 (18%)
+     - 105.0 (16%)
+     - 147.1 (19%)
    * - core nfet_01v8, gate trb, VSS to tra, 2 fingers
-     - 131.3 (19%)
-     - 114.7 (20%)
-     - 146.6 (19%)
+     - 131.5 (19%)
+     - 114.8 (20%)
+     - 146.8 (19%)
    * - core nfet_01v8, gate trb, VSS to trb, 2 fingers
-     - 116.3 (15%)
-     - 97.9 (14%)
-     - 130.1 (15%)
+     - 116.4 (15%)
+     - 98.0 (14%)
+     - 130.3 (15%)
    * - core pfet_01v8, gate INN, trb to xota_tail, 24 fingers
-     - 66.9 (5%)
-     - 60.3 (5%)
-     - 76.9 (5%)
+     - 67.0 (5%)
+     - 60.4 (5%)
+     - 77.0 (5%)
    * - core nfet_01v8, gate tra, OUT to VSS, 24 fingers
-     - 67.5 (5%)
+     - 67.6 (5%)
      - 58.1 (5%)
-     - 75.6 (5%)
-   * - bench RW4
-     - 62.2 (4%)
-     - 56.6 (5%)
-     - 66.5 (4%)
+     - 75.7 (5%)
    * - colload XMSINK1 to XMSINK5 (nfet_g5v0d10v5)
      - 57.1 (4%)
      - 47.4 (3%)
-     - 66.5 (4%)
+     - 66.4 (4%)
+   * - bench RW4
+     - 61.1 (4%)
+     - 55.6 (5%)
+     - 65.4 (4%)
    * - core pfet_01v8, gate INP, tra to xota_tail, 24 fingers
-     - 54.5 (3%)
-     - 49.3 (4%)
-     - 63.4 (4%)
+     - 54.6 (3%)
+     - 49.4 (4%)
+     - 63.5 (4%)
    * - sampler XMCOLP (pfet_g5v0d10v5)
-     - 48.7 (3%)
-     - 25.4 (1%)
-     - 59.1 (3%)
+     - 48.5 (3%)
+     - 25.3 (1%)
+     - 58.9 (3%)
    * - core nfet_01v8_lvt, gate vbc, tra to xota_nz, 2 fingers
-     - 54.3 (3%)
-     - 52.1 (4%)
-     - 58.0 (3%)
+     - 54.4 (3%)
+     - 52.2 (4%)
+     - 58.1 (3%)
    * - sampled kT/C on Cs and Cf
      - 50.9 (3%)
      - 44.9 (3%)
      - 55.6 (3%)
    * - sampler XMCOLN (nfet_g5v0d10v5) (4kT.gds)
-     - 50.4 (3%)
-     - 48.6 (4%)
-     - 55.2 (3%)
+     - 50.1 (3%)
+     - 48.4 (3%)
+     - 55.0 (3%)
    * - core pfet_01v8, gate vbp, OUT to VDD, 60 fingers
      - 40.3 (2%)
      - 37.6 (2%)
-     - 43.5 (2%)
+     - 43.6 (2%)
    * - core pfet_01v8, gate vbp, VDD to xota_tail, 12 fingers
      - 34.4 (1%)
      - 29.5 (1%)
@@ -1103,19 +1117,19 @@ part of the noise power.
    * - bench RVCM
      - 26.1 (1%)
      - 22.6 (1%)
-     - 31.5 (1%)
-   * - 169 other devices
-     - 96.2 (10%)
-     - 90.8 (12%)
-     - 106.0 (10%)
+     - 31.6 (1%)
+   * - 171 other devices
+     - 94.9 (10%)
+     - 89.0 (12%)
+     - 105.1 (10%)
    * - Read noise, estimate
-     - 298.7
-     - 259.7
-     - 336.3
+     - 298.1
+     - 259.0
+     - 335.9
 
 .. figure:: img/read_noise.png
 
-   The 10 largest shares at tt, ss and ff, an estimate from .noise plus kT/C. Run of 8222fcc, the extracted core (capacitance only) with the schematic pixel, column load, sampler, latch and comparator.
+   The 10 largest shares at tt, ss and ff, an estimate from .noise plus kT/C. Run of b520395, the extracted core (capacitance only) with the schematic pixel, column load, sampler, latch and comparator.
 
 Trimmed offset
 --------------
@@ -1138,8 +1152,8 @@ after trim is 1 mV.
      - 20
      - 0.277
      - 0.117
-     - 4.55
-     - 2.119
+     - 4.56
+     - 2.12
    * - ff
      - 20
      - 0.447
@@ -1149,7 +1163,7 @@ after trim is 1 mV.
 
 .. figure:: img/trim_offsets.png
 
-   Offsets of the mismatch samples at ss and ff. Run of 8222fcc, extracted core with the schematic sampler and latch and the co-simulated trim logic.
+   Offsets of the mismatch samples at ss and ff. Run of b520395, extracted core with the schematic sampler and latch and the co-simulated trim logic.
 
 Model against transistors
 -------------------------
@@ -1157,6 +1171,9 @@ Model against transistors
 The model bench replays a transistor readout of the sampler and core at three column steps on the
 real-number model, and sweeps the model over a 0.8 V output span. The specification's limit on the
 agreement is 2 mV, and the stretch limit on INL is 0.05%.
+
+These figures come from a run of the model bench on b520395, apart from the sign-off
+runs above.
 
 .. list-table::
    :header-rows: 1
@@ -1234,7 +1251,7 @@ agreement is 2 mV, and the stretch limit on INL is 0.05%.
 
 .. figure:: img/model_agreement.png
 
-   Model less transistors at each step, and the model's deviation from its end-point line over the span. Run of 8222fcc, model against transistors (extracted core and schematic sampler).
+   Model less transistors at each step, and the model's deviation from its end-point line over the span. Run of b520395, model against transistors (extracted core and schematic sampler).
 
 Core layout
 -----------
@@ -1243,5 +1260,5 @@ The core (op-amp, bias and trim DAC) is drawn by layout/kaycol_core.tcl in Magic
 
 .. figure:: img/kaycol_core_layout.png
 
-   Layout of the core as extracted in the run of 8222fcc.
+   Layout of the core as extracted in the run of b520395.
 

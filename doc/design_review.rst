@@ -15,7 +15,8 @@ conversion rows added H1 to H5. Each case below is kept with the test or run tha
 or with the work that will cover it. The figures of D1 to G10 are from the sign-off runs on commit
 af0511d, and those of E1 to H5 from the sign-off runs on commit 5e0b16b, unless a case names
 another run. The conversion's figures in G1, G2, G5 to G8, G10, E3, E4 and H2 to H4 are from the
-sign-off runs on commit 8222fcc.
+sign-off runs on commit 8222fcc. A run of the first row after an idle column added I1, whose
+figure is from the sign-off runs on commit b520395.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +311,7 @@ sign-off runs on commit 8222fcc.
        settles to 1 mV of its end value in 4.4 to 10.0 us at a gain of 4, and OUT moves by 0.63
        to 1.11 mV from 2 to 12 us after TX.
      - serious
-     - Cascodes hold the sinks' drains still, and the filter is 13 pF (53 us), which spreads the
+     - Cascodes hold the sinks' drains still, and the filter (13 pF, now 37 pF) spreads the
        charge of IBCOL's dip at each OUT step. The settle bench takes its final value 22 us after
        TX and fails when OUT, averaged over each strobe period, moves by more than 0.1 mV over
        the last 2 us. The row out_creep holds the change from 2 to 12 us after TX to 0.25 mV.
@@ -379,3 +380,9 @@ sign-off runs on commit 8222fcc.
      - The stop check and out_creep use averages over each strobe period.
      - settle script test with 0.2 mV kickback at the strobe rate on a settled OUT, which
        passes; the settle bench at every corner (out_move_mv 0.024 mV at worst at the corners).
+   * - I1
+     - An idle column falls to 0 V; the sinks' gate charge then kicks their filter, and the first
+       row settles in 19 us.
+     - serious
+     - A clamp holds an idle column; filter 37 pF.
+     - idle_settling at every corner and crossing: 1.41 us at worst.

@@ -169,6 +169,49 @@ Column settling
   2 us. The PMOS's off current moves by about 6 times from ss to ff while the junction's does
   not, so no size of it balances FD at both, and the pixel keeps L = 1. The rows stay open in
   signoff/pending until the pixel's floating diffusion is designed with its leakage in view.
+  With the column load's idle clamp and 37 pF filter (sign-off run on b520395) the crossing gives
+  1.60 us and 0.408 mV.
+
+- The first row after an idle column settled in about 19 us at tt. With no row selected nothing
+  drives the column, so it fell to 0 V and the load's cascodes and sinks left saturation. When
+  SEL rose, the sinks' gate charge stepped their filtered gate by 4.6 mV at tt, and the column
+  current came back with the filter's 53 us time constant: OUT changed by 3.5 mV from 2 to 12 us
+  after TX and still moved 0.53 mV (tt) to 5.9 mV (ss) over the run's last 2 us. Every row bench
+  had started with SEL high. The settle bench now also runs with SEL low until the row starts
+  (idle_settling). A clamp from VDDPIX now holds an idle column, its gate on a tap of the
+  cascode-bias resistor, and the filter is 37 pF. The clamp's level is bounded from two sides:
+  the higher it holds the column, the less the sinks' drains fall, but the sooner the load's
+  current leaves its 2% band as the column falls (colload_compliance, 0.65 V). Each attempt was
+  run on the settle bench with selidle = 1 at a gain of 4 and on the colload bench, on the
+  schematic column:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - NG step at tt (mV)
+       - Idle-row settling (us)
+       - Compliance at ff (V)
+     * - No clamp, 13 pF
+       - 4.6
+       - none: OUT still moves
+       - 0.416
+     * - Clamp W = 16 on the cascode gate, 13 pF
+       - 0.33
+       - 1.25 at worst
+       - 0.676, missed
+     * - Clamp W = 8 on the cascode gate, 13 pF
+       - 0.50
+       - 0.85 at tt
+       - 0.648
+     * - Clamp W = 16 on a tap a third of the way down, 13 pF
+       - 0.81
+       - 4.5 to 7.9 at five corners and crossings
+       - 0.580
+     * - Clamp W = 32 on a tap 0.4 of the way down, 37 pF (the design)
+       - 0.26
+       - 1.41 at worst
+       - 0.594
 
 Latch and logic
 ---------------
@@ -219,6 +262,14 @@ Benches
 - The loop bench first took the voltage-injection ratio the wrong way round, and gave a 32 MHz
   crossover and 31 degrees in the reset phase. With Tv = -V(amplifier side)/V(return side) the
   method matches an exact loop on a hand-solved test circuit.
+- In the local sign-off run of b520395 (three configurations side by side on 8 cores) the model
+  bench ran past its 10-minute time-out at every corner, inside its conversion deck, so the
+  model rows had no value and the model's faults were not judged. Alone, the same bench takes
+  6.6 minutes at tt. Its time-out is now 20 minutes; the model rows of that revision come from
+  the bench run alone at each corner.
+- With VDDPIX on the column load's clamp, the start-up bench's operating point at ss, 1.62 V,
+  3.0 V, -40 C, low passives converges only through ngspice's transient fallback, with both
+  supplies at 0 V. The bias still starts: the bias_startup figure there is 0 us.
 
 Conversion
 ----------

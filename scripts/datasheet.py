@@ -185,6 +185,13 @@ def core_drawn(run):
     raise Bad(f"{folder} holds no netlist of kaycol_core, so the core's source is unknown")
 
 
+def with_model_rows(rows, model_rows, drawn):
+    """The sign-off rows with the model bench's rows taken from its own run."""
+    names = {row["row"] for row in model_rows}
+    kept = [row for row in rows if row["row"] not in names]
+    return kept + [dict(row, netlist=f"{source(row['netlist'], drawn)}, model bench run apart") for row in model_rows]
+
+
 def source(netlist, drawn):
     """What a row was simulated on, in the datasheet's words."""
     if netlist == "configured":
@@ -1025,6 +1032,8 @@ def main(argv=None):
         crossing_rows = read_table(crossings / "values.csv")
         core_rows = read_table(core / "values.csv")
         drawn = core_drawn(spec.parent)
+        if model.resolve() != spec.resolve():
+            rows = with_model_rows(rows, read_table(model / "values.csv"), drawn)
         run = args.commit or revision(project_of(spec))
         core_words = "extracted core" if drawn else "schematic core"
         stamp = f"{run}, {core_words}"

@@ -315,3 +315,12 @@ def test_drift_records_read_and_checked(tmp_path):
     (tmp_path / "drift/tt_sample_2/run.log").write_text(text.replace("vos_hot_mv", "vos_hot"))
     with pytest.raises(datasheet.Bad):
         datasheet.read_drift(tmp_path)
+
+
+def test_model_rows_from_their_own_run():
+    rows = [{"row": "settling", "where": "tt", "value": "0.9", "unit": "us", "netlist": "schematic"}]
+    model = [{"row": "model_gain", "where": "tt", "value": "3.99", "unit": "", "netlist": "schematic"}]
+    merged = datasheet.with_model_rows(rows, model, True)
+    assert [row["row"] for row in merged] == ["settling", "model_gain"]
+    assert merged[1]["netlist"] == "extracted core, schematic front end, model bench run apart"
+    assert merged[0]["netlist"] == "schematic"

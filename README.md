@@ -38,26 +38,20 @@ offset and delay, the op-amp's residual offset and Srst's charge injection cance
 
 ## Results
 
-Every figure below comes from the runs of `signoff run` on commit 8222fcc (2026-12-26), made by
-`make signoff` in the working copy on 8 cores, with the three configurations side by side, in 46
-minutes (`signoff/kaycol.toml`), 17 minutes (`signoff/kaycol_crossings.toml`) and 2 minutes
-(`signoff/kaycol_core.toml`). In that run the channel bench's gate-level deck at tt ran past the
-bench's 30-minute limit, so the whole-channel gain at tt, the power and the logic's power come from
-the channel bench at tt run again on commit fc85471, whose only change is that deck's solver (KLU,
-2.4 times faster). Two fault entries were not judged in that run, and were mended after it: the
-conversion bench now gives adc_gain from the counter when the comparator gives no edge, and the
-counter fault's entry on adc_zero stands in `signoff/pending` while adc_zero is open. A clean-clone
-run of `bash .ci/run` on fd448bc ended `signoff/kaycol_core.toml` in `SIGNOFF PASS` and
-`signoff/kaycol_crossings.toml` in `SIGNOFF OPEN` (the two crossing rows below), with the same
-figures as above, but the model bench failed there: ngspice lowers the case of a deck's text, and
-the model bench's conversion deck named the compiled counter by the clone's path, which has
-capitals. The bench now copies it into its run folder under a lower-case name (d0e5222); that
-commit has not been through a clean-clone run. `signoff/kaycol.toml` is expected to end in
+Every figure below comes from the runs of `signoff run` on commit b520395 (2026-12-26), made by
+`make signoff` in the working copy on 8 cores, with the three configurations side by side, in 64
+minutes of rows and 18.5 minutes of faults (`signoff/kaycol.toml`), 31 minutes
+(`signoff/kaycol_crossings.toml`) and 2 minutes (`signoff/kaycol_core.toml`). In that run the
+model bench ran past its 10-minute time-out at every corner, inside its conversion deck, while
+the other configurations shared the cores, so `signoff/kaycol.toml` ended in `SIGNOFF FAIL`: the
+model rows had no value and the two faults judged on them were not run. The model's rows below
+come from the model bench run alone on b520395 at each corner (`signoff sim`), 6.6 minutes at
+tt; the bench's time-out is now 20 minutes. The last clean-clone CI run that is on record passed
+in 54 minutes, at the landing of 615c0ac. `signoff/kaycol.toml` is expected to end in
 `SIGNOFF OPEN`: one conversion row is missed at ff, and two rows at one crossing, as described
-below, and they stand in `signoff/pending`. Seven planted
-faults are run as ten entries, and each entry catches its fault except the counter fault's entry
-on adc_zero, which stands in the pending list while adc_zero is open (its entry on the counter
-bench catches it). Every row
+below, and they stand in `signoff/pending`. Seven planted faults are run as ten entries, and
+each entry catches its fault except the counter fault's entry on adc_zero, which stands in the
+pending list while adc_zero is open (its entry on the counter bench catches it). Every row
 simulates the core (op-amp, bias and trim DAC) extracted from its layout, capacitance only, with
 the schematic pixel, column load, sampler, latch and comparator around it. The schematics carry
 junction areas and estimated wire loads. The channel bench co-simulates the column logic, and at
@@ -69,28 +63,29 @@ greatest. `doc/datasheet.rst` has the same runs in full, with their curves.
 |---|---|---|---|---|
 | Whole-channel CDS gain, with calibration | 3.96 to 4.04 | 3.991 | 3.991 | 3.991 |
 | Channel power, latch at 10 MHz, converter and column logic included (uW) | at most 470 | 284.8 | | |
-| Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 0.925 | 1.051 | 0.837 |
+| Settling to 1 mV after a 0.25 V pixel step (us) | at most 1.5 | 0.918 | 1.048 | 0.832 |
+| Settling to 1 mV after a 0.25 V pixel step, first row after an idle column (us) | at most 1.5 | 0.908 | 1.029 | 0.810 |
 | Phase margin, gain-4 loop, 2 pF and the comparator, column from a bench source (deg) | at least 55 | 106.1 | 112.1 | 104.1 |
 | Phase margin, unity-feedback reset phase, 2 pF and the comparator, column from a bench source (deg) | at least 45 | 66.5 | 74.9 | 60.2 |
 | Closed-loop gain | 3.96 to 4.04 | 3.992 | 3.993 | 3.991 |
-| Read noise at the column, estimate from .noise plus kT/C (uV rms) | at most 400 | 299 | 260 | 336 |
+| Read noise at the column, estimate from .noise plus kT/C (uV rms) | at most 400 | 298 | 259 | 336 |
 | Op-amp offset in the loop after trim (mV) | at most 1 | | 0.021 to 0.277 | 0.031 to 0.447 |
 | Trim range less the offset before trim (mV) | at least 0 | | 10.37 to 16.40 | 17.26 to 23.26 |
-| Offset before trim, printed (mV) | | | 0.06 to 4.55 | 0.01 to 4.62 |
+| Offset before trim, printed (mV) | | | 0.05 to 4.56 | 0.01 to 4.62 |
 | Trim DAC range, each polarity (mV) | at least 12 | 19.93 | 15.96 | 22.73 |
 | Largest trim DAC step (mV) | at most 1 | 0.646 | 0.519 | 0.735 |
 | Bias within 2% after a 10 us supply ramp (us) | at most 5 | 0 | 0 | 0 |
 | Model against transistors, settled OUT, both gains (mV) | at most 2 | 0.079 | 0.017 | 0.071 |
-| Model INL over a 0.8 V span (%, stretch) | at most 0.05 | 0.0035 | 0.0021 | 0.0053 |
+| Model INL over a 0.8 V span (%, stretch) | at most 0.05 | 0.0035 | 0.0021 | 0.0054 |
 | Gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00031 | 0.00031 |
 | Trim logic bench failures, and unknown outputs after reset | 0 | 0 and 0 | | |
 | Column logic setup and hold slack, both clocks, slow and fast, 5% derate (ns) | at least 0 | 1.05 and 0.19 | | |
 | Column logic routing violations | 0 | 0 | | |
-| Conversion gain, 0.05 and 0.25 V column steps, against Cs/Cf over the count size | 0.99 to 1.01 | 0.9991 | 0.9977 | 0.9977 |
+| Conversion gain, 0.05 and 0.25 V column steps, against Cs/Cf over the count size | 0.99 to 1.01 | 0.9990 | 0.9977 | 0.9977 |
 | Conversion result with TX held low (counts) | -2 to 2 | 0 | 0 | 6, missed |
-| Fixed-pattern sigma of the edge difference, no step, 20 samples (counts) | at most 0.3 | | 0.076 | 0.008 |
-| Comparator delay skew, signal against reset conversion, zero and full signal (counts) | at most 1 | 0.073 | 0.089 | 0.019 |
-| Conversion read noise at the column, estimate (uV rms) | at most 400 | 272 | 233 | 322 |
+| Fixed-pattern sigma of the edge difference, no step, 20 samples (counts) | at most 0.3 | | 0.039 | 0.006 |
+| Comparator delay skew, signal against reset conversion, zero and full signal (counts) | at most 1 | 0.073 | 0.088 | 0.007 |
+| Conversion read noise at the column, estimate (uV rms) | at most 400 | 270 | 232 | 320 |
 | Conversion DNL and INL over every code, model (counts) | at most 0.5 and 1 | 0.0002 and 0.022 | 0.0001 and 0.009 | 0.0004 and 0.037 |
 | Wrong comparator decisions 1 count either side, OUT stepped by 0 and 1.0 V | 0 | 0 | 0 | 0 |
 | Counter bench failures, and unknown outputs after reset | 0 | 0 and 0 | | |
@@ -100,14 +95,14 @@ greatest. `doc/datasheet.rst` has the same runs in full, with their curves.
 | Decision error of a 250 us calibration trial (uV) | at most 50 | 6.7 | 15.8 | 1.6 |
 | Gain-1 closed-loop gain, 0.64 V column step | 0.99 to 1.01 | 0.9994 | 0.9995 | 0.9993 |
 | Gain-1 whole-channel CDS gain, 0.8 V pixel step, with calibration | 0.99 to 1.01 | 0.9994 | 0.9994 | 0.9994 |
-| Gain-1 settling to 1 mV after a 0.8 V pixel step (us) | at most 1.5 | 0.833 | 1.014 | 0.706 |
-| Change of OUT from 2 to 12 us after TX, gain 4 and gain 1 (mV) | at most 0.25 | 0.046 and 0.010 | 0.039 and 0.009 | 0.135 and 0.030 |
+| Gain-1 settling to 1 mV after a 0.8 V pixel step (us) | at most 1.5 | 0.835 | 1.017 | 0.706 |
+| Change of OUT from 2 to 12 us after TX, gain 4 and gain 1 (mV) | at most 0.25 | 0.022 and 0.004 | 0.022 and 0.004 | 0.104 and 0.022 |
 | Gain-1 phase margin, 2 pF, OUT at VCM to VCM + 0.8 V, column from a bench source (deg) | at least 55 | 91.8 | 94.1 | 85.6 |
 | Gain-1 first row after a change from gain 4 | 0.99 to 1.01 | 0.9993 | | |
-| Gain-1 read noise, estimate (uV rms, stretch) | at most 400 | 429, missed | 363 | 485, missed |
+| Gain-1 read noise, estimate (uV rms, stretch) | at most 400 | 429, missed | 363 | 484, missed |
 | Gain-1 gain mismatch, sigma over mean (stretch) | at most 0.001 | | 0.00023 | 0.00024 |
-| Dark row's CDS step after another pixel's 0.25 V row, less after a dark row (mV) | at most 0.25 | 0.005 | 0.007 | 0.004 |
-| Column load alone: lowest column level with the current within 2% (V) | at most 0.65 | 0.331 | 0.300 | 0.416 |
+| Dark row's CDS step after another pixel's 0.25 V row, less after a dark row (mV) | at most 0.25 | 0.004 | 0.007 | 0.003 |
+| Column load alone: lowest column level with the current within 2% (V) | at most 0.65 | 0.464 | 0.341 | 0.594 |
 | Model CDS gain at a gain of 1, 0.8 V step | 0.99 to 1.01 | 0.9994 | 0.9995 | 0.9993 |
 | Op-amp DC gain into 2 pF (dB) | at least 70 | 75.6 | 78.0 | 73.2 |
 | Op-amp unity-gain frequency into 2 pF (MHz) | at least 25 | 34.5 | 31.7 | 40.7 |
@@ -119,8 +114,7 @@ project's own. The logic rows are judged once: the benches run in Icarus around 
 tt parameters, and the flow times its own slow and fast corners. The column logic's slack is the
 worst of its two clocks; the conversion clock (10 ns) sets it, where the trim logic's 100 ns clock
 leaves 20.87 ns. A bias time of 0 means that the bias current is already within 2% of its final
-value when the ramp ends. A compliance of 0.300 V means that the column current stays within 2%
-down to the sweep's end at 0.3 V.
+value when the ramp ends.
 
 The power row adds three parts. The channel deck gives the analog channel over one row with
 conversion, comparator included: 167.9 uW. The post script's gate-level deck gives the
@@ -153,39 +147,44 @@ under "Using the channel".
 ### Margins against the last sign-off
 
 The table gives each signed-off row's worst figure at the three corners and the five crossings,
-on commit 5e0b16b (the last sign-off) and on 8222fcc. The settling row is given at the three corners
-and, apart, at the crossings. The mismatch samples draw the comparator's devices too, so the
-offsets of 8222fcc come from another draw than those of 5e0b16b.
+on commit 8222fcc (the last sign-off) and on b520395. The settling row is given at the three
+corners and, apart, at the crossings. The last three rows are the project's own rows that the
+column load's idle clamp moved.
 
-| Row | Limit | Worst on 5e0b16b | Worst on 8222fcc | Margin on 8222fcc |
+| Row | Limit | Worst on 8222fcc | Worst on b520395 | Margin on b520395 |
 |---|---|---|---|---|
 | Whole-channel CDS gain | 3.96 to 4.04 | 3.989 | 3.989 | 0.029 |
-| Channel power (uW) | at most 470 | 159.8 | 284.8 | 185.2 |
-| Settling, three corners (us) | at most 1.5 | 1.051 | 1.051 | 0.449 |
-| Settling, crossings (us) | at most 1.5 | 1.803, missed | 1.705, missed | -0.205 |
-| Phase margin, gain-4 loop, column from a bench source (deg) | at least 55 | 102.9 | 102.4 | 47.4 |
-| Phase margin, reset phase, column from a bench source (deg) | at least 45 | 54.1 | 53.8 | 8.8 |
+| Channel power (uW) | at most 470 | 284.8 | 284.8 | 185.2 |
+| Settling, three corners (us) | at most 1.5 | 1.051 | 1.048 | 0.452 |
+| Settling, crossings (us) | at most 1.5 | 1.705, missed | 1.604, missed | -0.104 |
+| Phase margin, gain-4 loop, column from a bench source (deg) | at least 55 | 102.4 | 102.4 | 47.4 |
+| Phase margin, reset phase, column from a bench source (deg) | at least 45 | 53.8 | 53.8 | 8.8 |
 | Closed-loop gain | 3.96 to 4.04 | 3.991 | 3.991 | 0.031 |
-| Read noise (uV rms, estimate) | at most 400 | 341 | 338 | 62 |
-| Offset after trim (mV) | at most 1 | 0.351 | 0.447 | 0.553 |
-| Trim range less the offset before trim (mV) | at least 0 | 10.38 | 10.37 | 10.37 |
+| Read noise (uV rms, estimate) | at most 400 | 338 | 338 | 62 |
+| Offset after trim (mV) | at most 1 | 0.447 | 0.447 | 0.553 |
+| Trim range less the offset before trim (mV) | at least 0 | 10.37 | 10.37 | 10.37 |
 | Trim DAC range (mV) | at least 12 | 15.58 | 15.58 | 3.58 |
 | Largest trim DAC step (mV) | at most 1 | 0.741 | 0.741 | 0.259 |
-| Bias start-up (us) | at most 5 | 0 | 0 | 5 |
+| Bias start-up (us) | at most 5 | 0 | 0.00025 | 5.00 |
 | Model agreement (mV) | at most 2 | 0.079 | 0.079 | 1.921 |
-| Logic slack, setup and hold (ns) | at least 0 | 21.65 and 0.20 | 1.05 and 0.19 | 0.19 |
+| Logic slack, setup and hold (ns) | at least 0 | 1.05 and 0.19 | 1.05 and 0.19 | 0.19 |
 | Calibration decision error (uV) | at most 50 | 15.8 | 15.8 | 34.2 |
-| Gain-1 settling (us) | at most 1.5 | 1.017 | 1.017 | 0.483 |
+| Gain-1 settling (us) | at most 1.5 | 1.017 | 1.019 | 0.481 |
+| Settling, first row after an idle column (us) | at most 1.5 | no value: OUT still moves (51d023c) | 1.405 | 0.095 |
+| Change of OUT from 2 to 12 us after TX, corners (mV) | at most 0.25 | 0.135 | 0.104 | 0.146 |
+| Column load compliance (V) | at most 0.65 | 0.416 | 0.594 | 0.056 |
 
-The comparator's coupling capacitor on OUT (about 0.14 pF beside the 2 pF) takes 0.3 to 0.6
-degrees of phase margin. The logic's slack now includes the conversion clock. The settling row at
-ss, 1.62 V, 3.0 V, 85 C, high passives is missed on the settle bench, as on 5e0b16b. The bench
+The bias start-up of 0.00025 us is at ff, 1.98 V, 3.6 V, -40 C, low passives, where the bias
+current now crosses into its 2% band 0.25 ns after the supply ramp ends. The settling row at ss,
+1.62 V, 3.0 V, 85 C, high passives is missed on the settle bench, as on 8222fcc. The bench
 pixel's floating diffusion leaks 85 fA through the TX drain junction at 85 C, and the reset PMOS
 returns only 13 fA at ss, so FD falls and OUT rises by about 0.036 mV/us. The same leakage gives
-the crossing's out_creep of 0.43 mV. The column itself has stopped there: with the leakage
+the crossing's out_creep of 0.41 mV. The column itself has stopped there: with the leakage
 returned by a shorter reset PMOS, out_creep is 0.028 mV and settling 1.14 us at that crossing,
 but that PMOS leaks far too much at ff. The design failures, under Column settling, record the
-three attempts, and both rows stay open in `signoff/pending`.
+three attempts, and both rows stay open in `signoff/pending`. The column load's clamp costs
+compliance margin at ff (0.594 V against 0.65 V), as the design failures record under Column
+settling.
 
 The five crossings of the specification's ranges (`signoff/kaycol_crossings.toml`) hold the short
 rows at the same limits. Their worst figures are below.
@@ -193,20 +192,21 @@ rows at the same limits. Their worst figures are below.
 | Row | Worst | Where |
 |---|---|---|
 | Whole-channel CDS gain | 3.989 | ss, 1.62 V, 3.0 V, 85 C, high passives |
-| Settling (us) | 1.705, missed | ss, 1.62 V, 3.0 V, 85 C, high passives |
-| Change of OUT from 2 to 12 us after TX (mV) | 0.427, missed | ss, 1.62 V, 3.0 V, 85 C, high passives, gain 4 |
+| Settling (us) | 1.604, missed | ss, 1.62 V, 3.0 V, 85 C, high passives |
+| Settling, first row after an idle column (us) | 1.405 | ss, 1.62 V, 3.0 V, 85 C, high passives |
+| Change of OUT from 2 to 12 us after TX (mV) | 0.408, missed | ss, 1.62 V, 3.0 V, 85 C, high passives, gain 4 |
 | Phase margin, gain-4 loop, column from a bench source (deg) | 102.4 | ff, 1.98 V, 3.6 V, -40 C, low passives |
 | Phase margin, reset phase, column from a bench source (deg) | 53.8 | ff, 1.98 V, 3.6 V, -40 C, low passives |
 | Closed-loop gain | 3.991 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 | Read noise (uV rms, estimate) | 338 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 | Trim DAC range (mV) | 15.58 | ff, 1.98 V, 3.6 V, -40 C, low passives |
 | Largest trim DAC step (mV) | 0.741 | ff, 1.62 V, 3.0 V, 85 C, low passives |
-| Bias start-up (us) | 0 | every crossing |
+| Bias start-up (us) | 0.00025 | ff, 1.98 V, 3.6 V, -40 C, low passives |
 | Calibration decision error (uV) | 12.0 | ff, 1.98 V, 3.0 V, 85 C, high passives |
 | Gain-1 closed-loop gain | 0.9993 | ff, 1.62 V, 3.0 V, 85 C, low passives |
-| Gain-1 settling (us) | 1.017 | ff, 1.98 V, 3.0 V, 85 C, high passives |
+| Gain-1 settling (us) | 1.019 | ff, 1.98 V, 3.0 V, 85 C, high passives |
 | Gain-1 phase margin, column from a bench source (deg) | 76.7 | ss, 1.62 V, 3.0 V, -40 C, low passives, OUT at VCM |
-| Column load compliance (V) | 0.402 | ff, 1.62 V, 3.0 V, 85 C, low passives |
+| Column load compliance (V) | 0.573 | ff, 1.62 V, 3.0 V, 85 C, low passives |
 
 The core's layout (`signoff/kaycol_core.toml`) passes DRC (the kit's KLayout deck and Magic's full
 rules) and LVS (netgen) with the comparator's bias copy (MC2, IBCMP) in its PMOS row, and its trim
@@ -261,8 +261,17 @@ of af0511d: a column with 15 mV of offset before trim reaches 1 mV after about 1
 cooling or 17 C of warming.
 
 After power-up, the bias current is within 2% of its final value by the end of a 10 us supply
-ramp, but the column sink current follows its gate filter (4 MOhm and 13 pF, about 53 us), so
-allow 300 us before the first row. The calibration covers this.
+ramp, but the column sink current follows its gate filter (4 MOhm and 37 pF, about 150 us), so
+allow 1.2 ms before the first row: eight time constants leave the sinks' gate about 0.35 mV from
+its final level, close to the 0.26 mV step that an idle column's first row sees (a hand
+estimate). The 3.5 ms calibration covers this, whether or not a row is selected through it.
+With no row selected the column load's clamp holds the column (see Column load), so the first
+row after an idle column of any length, and so the first row after a calibration with no row
+selected, settles as any other row. The row idle_settling holds it at every corner and crossing:
+0.81 to 1.03 us at the corners and 0.70 to 1.41 us at the crossings (sign-off run on b520395).
+A copy of the channel bench's deck at tt with SEL held low until the row, run once on b520395
+from a 10 us supply ramp through the search to one row with conversion, gives a CDS gain of
+3.991, with OUT within 0.14 mV of its value 20 us after TX from 1.0 us after TX on.
 
 In a row, SEL and RSTB are active and Srst is closed. RSTB releases at 1.0 us, Srst opens at
 1.55 us, and TX pulses for 200 ns at 1.6 us. OUT is valid 1.5 us after the TX rising edge, at
@@ -339,10 +348,21 @@ The column load sinks five times IBCOL from the column through five sink units (
 W = 4, L = 8) under five cascodes (W = 4, L = 1). The cascodes hold the sinks' drains still, so a
 column step no longer couples into the sinks' gates. The reference copies one sink and one cascode,
 and a resistor in its input lifts the cascode gate, so the reference's drain sits at the sinks'
-drain level. The sinks' gates sit behind a 4 MOhm res_high_po and 13 pF (a MIM capacitor over a
+drain level. The sinks' gates sit behind a 4 MOhm res_high_po and 37 pF (a MIM capacitor over a
 thin-oxide gate), which keeps the bias's noise off the column. The op-amp's OUT step dips IBCOL
-for about 0.4 us, and the filter spreads the charge of that dip over 53 us, so the column current
-moves by far less than the settling band while the row is read.
+for about 0.4 us, and the filter spreads the charge of that dip over about 150 us, so the column
+current moves by far less than the settling band while the row is read.
+
+With no row selected nothing drives the column. A clamp (g5v0d10v5, W = 32, L = 1) from VDDPIX
+then holds it at 0.22 V (ss) to 0.41 V (ff). Its gate sits on a tap 0.4 of the way down the
+cascode-bias resistor, so the clamp level follows the cascodes' bias. The cascodes stay on, and
+the sinks' drains stay within 0.07 to 0.12 V of their level in a row, so when SEL rises their
+gate charge steps the filter by only 0.26 mV at tt. In a row the clamp is off by over 0.4 V. It
+draws an idle column's current from VDDPIX, as the pixel does in a row, so the pixel supply's
+current hardly changes when a row starts. The clamp sets the load's compliance at ff: the
+column current leaves its 2% band below 0.59 V there (0.42 V without the clamp). These figures
+are from the settle bench with SEL low until the row starts, its column load probed, and from
+the colload bench, both on b520395.
 
 ## Model
 
