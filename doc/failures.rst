@@ -269,7 +269,9 @@ Benches
   the bench run alone at each corner.
 - With VDDPIX on the column load's clamp, the start-up bench's operating point at ss, 1.62 V,
   3.0 V, -40 C, low passives converges only through ngspice's transient fallback, with both
-  supplies at 0 V. The bias still starts: the bias_startup figure there is 0 us.
+  supplies at 0 V. The bias still starts: the bias_startup figure there is 0 us. At ff, 1.98 V,
+  3.6 V, -40 C, low passives the figure is 0.25 ns (0 on 8222fcc); that run's deck with the
+  former column load gives 0.43 ns, so the figure is the time step at the band's edge.
 
 Conversion
 ----------

@@ -175,7 +175,8 @@ column load's idle clamp moved.
 | Column load compliance (V) | at most 0.65 | 0.416 | 0.594 | 0.056 |
 
 The bias start-up of 0.00025 us is at ff, 1.98 V, 3.6 V, -40 C, low passives, where the bias
-current now crosses into its 2% band 0.25 ns after the supply ramp ends. The settling row at ss,
+current crosses into its 2% band 0.25 ns after the supply ramp ends. The same deck with the
+former column load gives 0.43 ns, so the figure is the time step at the band's edge. The settling row at ss,
 1.62 V, 3.0 V, 85 C, high passives is missed on the settle bench, as on 8222fcc. The bench
 pixel's floating diffusion leaks 85 fA through the TX drain junction at 85 C, and the reset PMOS
 returns only 13 fA at ss, so FD falls and OUT rises by about 0.036 mV/us. The same leakage gives
