@@ -265,8 +265,10 @@ Benches
 - In the local sign-off run of b520395 (three configurations side by side on 8 cores) the model
   bench ran past its 10-minute time-out at every corner, inside its conversion deck, so the
   model rows had no value and the model's faults were not judged. Alone, the same bench takes
-  6.6 minutes at tt. Its time-out is now 20 minutes; the model rows of that revision come from
-  the bench run alone at each corner.
+  6.6 minutes at tt. The model rows of that revision come from the bench run alone at each
+  corner. With a 20-minute time-out, the clean-clone run of 4655336 finished it in just under
+  20 minutes at each corner, its conversion deck taking about 13 of them, so the time-out is now
+  30 minutes.
 - With VDDPIX on the column load's clamp, the start-up bench's operating point at ss, 1.62 V,
   3.0 V, -40 C, low passives converges only through ngspice's transient fallback, with both
   supplies at 0 V. The bias still starts: the bias_startup figure there is 0 us. At ff, 1.98 V,

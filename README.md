@@ -46,8 +46,11 @@ model bench ran past its 10-minute time-out at every corner, inside its conversi
 the other configurations shared the cores, so `signoff/kaycol.toml` ended in `SIGNOFF FAIL`: the
 model rows had no value and the two faults judged on them were not run. The model's rows below
 come from the model bench run alone on b520395 at each corner (`signoff sim`), 6.6 minutes at
-tt; the bench's time-out is now 20 minutes. The last clean-clone CI run that is on record passed
-in 54 minutes, at the landing of 615c0ac. `signoff/kaycol.toml` is expected to end in
+tt. A clean-clone run of `bash .ci/run` on 4655336 with an empty HOME passed in 109 minutes,
+far over the 25-minute CI budget, with the same figures: `signoff/kaycol_core.toml` ended in
+`SIGNOFF PASS` and the other two in `SIGNOFF OPEN` on the rows in `signoff/pending`. Its model
+bench, with a 20-minute time-out, finished just under 20 minutes at each corner, so the time-out
+is now 30 minutes; that change has had no clean-clone run. `signoff/kaycol.toml` is expected to end in
 `SIGNOFF OPEN`: one conversion row is missed at ff, and two rows at one crossing, as described
 below, and they stand in `signoff/pending`. Seven planted faults are run as ten entries, and
 each entry catches its fault except the counter fault's entry on adc_zero, which stands in the
