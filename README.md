@@ -186,9 +186,7 @@ returns only 13 fA at ss, so FD falls and OUT rises by about 0.036 mV/us. The sa
 the crossing's out_creep of 0.41 mV. The column itself has stopped there: with the leakage
 returned by a shorter reset PMOS, out_creep is 0.028 mV and settling 1.14 us at that crossing,
 but that PMOS leaks far too much at ff. The design failures, under Column settling, record the
-three attempts, and both rows stay open in `signoff/pending`. The column load's clamp costs
-compliance margin at ff (0.594 V against 0.65 V), as the design failures record under Column
-settling.
+three attempts, and both rows stay open in `signoff/pending`.
 
 The five crossings of the specification's ranges (`signoff/kaycol_crossings.toml`) hold the short
 rows at the same limits. Their worst figures are below.
